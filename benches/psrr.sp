@@ -1,0 +1,36 @@
+bitreg supply rejection at 10 mA
+.include $ROOT/spice/bitreg.spice
+.param esr=0.1 cout=100n iload=10m
+
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vin 0.1
+xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
+
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+
+lbond vout pad 1n
+resr pad cap {max(esr, 1u)}
+cout cap 0 {cout}
+iload vout 0 dc {iload}
+
+.control
+set num_threads=1
+save v(vout) v(vin)
+op
+let vout_start = v(vout)
+echo "vout_op = $&vout_start"
+ac dec 20 10 100meg
+let rejection = -db(v(vout) / v(vin))
+meas ac psrr_10k find rejection at=10k
+meas ac psrr_100 find rejection at=100
+meas ac psrr_1meg find rejection at=1meg
+meas ac psrr_worst min rejection from=10 to=100meg
+echo "psrr_db = $&psrr_10k"
+echo "psrr_100hz_db = $&psrr_100"
+echo "psrr_1mhz_db = $&psrr_1meg"
+echo "psrr_worst_db = $&psrr_worst"
+.endc
+.end

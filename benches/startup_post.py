@@ -1,0 +1,80 @@
+"""Power-on figures from the startup deck's waveforms and operating point."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform  # noqa: E402
+
+COLUMNS = ["v(vout)", "v(xdut.xea.rc)", "v(xdut.hold)", "v(xdut.xea.clamp_on)", "v(xdut.ea)", "v(xdut.vref)"]
+BAND = 0.01
+
+
+def read_operating_point(path):
+    """Named values printed by the deck as 'name = value' lines."""
+    if not os.path.isfile(path):
+        raise waveform.MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            parts = line.split("=")
+            if len(parts) != 2:
+                raise waveform.MeasureError(f"{path}:{number}: unparsed line")
+            try:
+                values[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                raise waveform.MeasureError(f"{path}:{number}: unparsed value") from None
+    for name in ("vout_final", "rc_final"):
+        if name not in values:
+            raise waveform.MeasureError(f"{path}: no {name}")
+    # a reference that found its zero-current state gives no target to settle to
+    if not 1.0 < values["vout_final"] < 2.5:
+        raise waveform.MeasureError(f"{path}: operating point vout {values['vout_final']:.4g} V is not regulating")
+    return values
+
+
+def first_fall(time, value, level):
+    """Time at which value first falls below level, or None."""
+    for index in range(1, len(value)):
+        if value[index - 1] >= level > value[index]:
+            return time[index]
+    return None
+
+
+def figures(time, data, operating_point):
+    vout = data["v(vout)"]
+    vout_final = operating_point["vout_final"]
+    hold = data["v(xdut.hold)"]
+    result = {
+        "settle_us": 1e6 * waveform.settle_time(time, vout, vout_final, BAND * vout_final),
+        "vout_peak": waveform.peak(vout),
+        "vout_end": vout[-1],
+        "vout_op": vout_final,
+        "rc_end_error_mv": 1000 * (data["v(xdut.xea.rc)"][-1] - operating_point["rc_final"]),
+        "clamp_on_end_v": data["v(xdut.xea.clamp_on)"][-1],
+        "hold_end_v": hold[-1],
+    }
+    # hold is judged released below a quarter of its peak
+    release = first_fall(time, hold, 0.25 * max(hold))
+    if release is None:
+        raise waveform.MeasureError("hold never released")
+    result["hold_release_us"] = 1e6 * release
+    return result
+
+
+def main():
+    try:
+        folder = waveform.signoff_dir()
+        operating_point = read_operating_point(os.path.join(folder, "startup_op.txt"))
+        time, data = waveform.read_wrdata(os.path.join(folder, "startup.txt"), COLUMNS)
+        result = figures(time, data, operating_point)
+    except waveform.MeasureError as error:
+        waveform.fail(str(error))
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

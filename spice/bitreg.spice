@@ -1,0 +1,15 @@
+* bitreg, 1.8 V core-supply regulator
+.subckt bitreg VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3
+xref VIN VSS vref ibias_ea ibias_buf hold reference                 $ bandgap, bias sinks, power-on hold
+xea VIN VSS vref fb ea ibias_ea hold error_amp                      $ ota with rz-cc network and soft start
+xbuf VIN VSS ea pg ibias_buf hold gate_buffer                       $ pmos follower driving the pass gate
+xpass VIN pg VOUT pass_array                                        $ 7,000 um of pass fingers
+xdiv VOUT VSS fb TRIM0 TRIM1 TRIM2 TRIM3 trim_divider               $ 16-tap feedback divider
+
+* estimated wire loads
+cw_vref vref VSS 20f                                                $ 100 um of m1 to the soft start
+cw_ea ea VSS 15f                                                    $ short route to the follower gate
+cw_pg pg VSS 300f                                                   $ gate bus along the pass array
+cw_fb fb VSS 30f                                                    $ divider tap to the ota input
+cw_hold hold VSS 40f                                                $ hold fans out to three blocks
+.ends
