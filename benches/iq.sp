@@ -19,12 +19,13 @@ cout cap 0 {cout}
 set num_threads=1
 save v(vout) i(vsupply)
 op
-let vout_start = v(vout)
-echo "vout_op = $&vout_start"
+let vout_op = v(vout)
+echo "vout_op = $&vout_op"
 
 * the operating point alone can leave the hold latch undecided, so the
 * current is read from a transient started there
 tran 100n 60u
+meas tran vout_start find v(vout) at=1u
 meas tran vout_end avg v(vout) from=50u to=60u
 meas tran supply_current avg i(vsupply) from=40u to=60u
 let iq = -1e6 * supply_current

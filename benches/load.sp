@@ -30,6 +30,7 @@ let load_mv = 1000 * (vout_high - vout_low)
 echo "vout_min = $&vout_low"
 echo "vout_max = $&vout_high"
 echo "load_reg_mv = $&load_mv"
+echo "ea_sink_headroom_v = $&ea_low"
 
 * no-load point, where ea sits highest
 alter iload dc=0
@@ -39,7 +40,6 @@ let ea_none = v(xdut.ea)
 let source_headroom = v(vin) - v(xdut.ea)
 echo "vout_0ma = $&vout_none"
 echo "ea_0ma_v = $&ea_none"
-echo "ea_sink_headroom_v = $&ea_low"
 echo "ea_source_headroom_v = $&source_headroom"
 .endc
 .end
