@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below is a fault shown with a failing
+case, and the table records the fix in the design and the bench figure or run
+that covers it. Findings R11 to R13 come from the review of the revised plan.
+The cases C1 and C2 come from a later reading of the plan and were checked by
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - At ff_hot, 3.6 V and light load the error amplifier must drive ea to
+       about 2.3 V, above the tail node of a five-transistor OTA, so the loop
+       saturates and VOUT rises past 1.845 V.
+     - Symmetrical OTA whose output source is a cascoded PMOS mirror on VIN,
+       with the input pair's n-well on VIN.
+     - ``load`` at every corner with its 0 mA point (``vout_0ma``) and the
+       output stage headroom (``ea_sink_headroom_v``,
+       ``ea_source_headroom_v``); ``iq``
+   * - R2
+     - serious
+     - With the kit's pnp the zero-TC reference sits near 1.228 V, so a
+       divider ratio of 2/3 puts the untrimmed VOUT 2 mV under its upper
+       limit at tt.
+     - The mid tap of the divider is set to the simulated vref over 1.800 V.
+     - ``load`` at tt (``vout_min``, ``vout_max``); mean of ``mismatch``
+   * - R3
+     - serious
+     - At ss_cold, 10 mA, 100 nF and zero ESR the follower's gate-drain
+       overlap makes the ea node slow enough with a 0.7 MOhm Rz to leave 37
+       to 46 degrees of phase margin.
+     - Rz near 0.3 MOhm with Cc near 250 pF, a follower bias that does not
+       fall at cold, parasitic poles kept four times above crossover.
+     - ``loop`` at every corner over load, capacitor and ESR (``pm_deg``,
+       ``gm_db``)
+   * - R4
+     - serious
+     - At ff_hot with 100 nF and 0.3 Ohm ESR the pass array's change in
+       V_SG between 0.1 and 10 mA is larger than first budgeted, so the
+       undershoot can reach 53 mV, and the doublet keeps VOUT low for tens
+       of microseconds.
+     - Mid-band gain set so that K is at least 13 at every corner, and the
+       regulated value read after the doublet has decayed.
+     - ``step`` at every corner with ESR 0 and 0.3 Ohm (``undershoot_mv``,
+       ``vout_20us``, ``vout_100us``, ``vout_loaded``)
+   * - R5
+     - serious
+     - The reference op-amp's supply error reaches VOUT multiplied by about
+       16, and a ground-referenced first stage can neither bias the PMOS
+       output stage nor reject VIN.
+     - First stage of the bandgap op-amp referred to VIN, a line budget of
+       0.7 mV/V at vref, EA gain of 60 dB or more.
+     - ``line`` at every corner (``reg_mv_per_v``, ``vref_reg_mv_per_v``);
+       ``reference_loop`` (``vref_line_mv_per_v``)
+   * - R6
+     - serious
+     - A short hold leaves Cc discharged when the loop closes at power-on,
+       so the pass device runs fully on and VOUT overshoots and settles late.
+     - Hold until the core current is within 10% of nominal, Cc returned to
+       VIN, a soft-start RC on the reference input, and a startup bench that
+       compares VOUT with its own operating point.
+     - ``startup`` at every corner with 100 nF and 1 uF at 0.1 and 10 mA
+       (``settle_us``, ``vout_peak``, ``rc_end_error_mv``)
+   * - R7
+     - serious
+     - The first CPU estimate counted each bench once and left out the
+       faults and the drawn cells' configurations.
+     - Longest benches first, only measured vectors saved, the schematic
+       column made outside CI, the CPU time of each bench recorded.
+     - CPU and wall time per bench of the CI run, in the README
+   * - R8
+     - minor
+     - With 600 um^2 input devices in the bandgap op-amp and a small R3 the
+       untrimmed 3-sigma spread reaches 2.1% before the other terms.
+     - 1,200 um^2 per input device and at least 240 um^2 for R3.
+     - ``mismatch`` (``vout_error_pct``, 30 fixed seeds)
+   * - R9
+     - minor
+     - At tt, no load and 1 uF the crossover falls under the EA zero and the
+       phase margin drops to about 25 degrees.
+     - A 10 uA divider, a quiescent bench that starts from its operating
+       point, and the no-load margin recorded in the datasheet.
+     - ``iq`` (``iq_ua``, ``vout_drift_mv``); the no-load loop run is not
+       made yet
+   * - R10
+     - minor
+     - A downward trim move at 0.1 mA and 1 uF takes about 1 ms, because the
+       pass array only sources current, so a successive-approximation bit
+       decided sooner reads the old level.
+     - The trim search waits per bit for the settling time that the model
+       gives.
+     - Not built yet: the model and the trim-search logic are listed in the
+       open items
+   * - R11
+     - serious
+     - A fixed sink on the Rz-Cc node that stops at 95% of the soft start
+       leaves about 1 V on Cc, which keeps VOUT out of its 1% band until
+       about 134 us at tt.
+     - The Rz-Cc node is preset to a replica of its operating point during
+       hold.
+     - ``startup`` at (tt, 100 nF, 10 mA), ``rc_end_error_mv`` against the
+       deck's own operating point
+   * - R12
+     - serious
+     - At ss_cold with 1 uF and 0.1 mA the OTA winds the Rz-Cc node far
+       below its operating point while the pass array is at its current
+       limit, so VOUT settles high and drains slowly.
+     - A clamp holds the Rz-Cc node at the replica level during the soft
+       start and releases, latched.
+     - ``startup`` at (ss_cold, 1 uF, 0.1 mA) and (ss_cold, 1 uF, 10 mA) with
+       a 200 us run (``settle_us``, ``clamp_on_end_v``)
+   * - R13
+     - minor
+     - At ss_cold with 100 nF the doublet tail still holds VOUT 14 to 24 mV
+       low 20 us after the wake-up step.
+     - The regulated value is read 500 us after the edge, with the 20 us
+       value printed beside it.
+     - ``step`` (``vout_20us`` beside ``vout_loaded``)
