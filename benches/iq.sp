@@ -5,6 +5,9 @@ bitreg quiescent current at no load
 vsupply supply 0 {vdd}
 rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
+* res_xhigh_po can give a false operating point of hundreds of volts, so
+* every operating point starts from the working state
+.nodeset v(xdut.vref)=1.22 v(vout)=1.8
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k

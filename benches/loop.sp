@@ -16,6 +16,9 @@ cw_ea ea 0 15f
 cw_pg pg_load 0 300f
 cw_fb fb 0 30f
 cw_hold hold 0 40f
+* res_xhigh_po can give a false operating point of hundreds of volts, so
+* every operating point starts from the working state
+.nodeset v(vref)=1.22 v(vout)=1.8
 
 * middlebrook injection: series voltage, then shunt current
 vinject pg_load pg_drive dc 0 ac 1
@@ -29,13 +32,15 @@ rtrim3 trim3 0 1k
 lbond vout pad 1n
 resr pad cap {max(esr, 1u)}
 cout cap 0 {cout}
-iload vout 0 dc {iload}
+* load current in amps on vset; it falls away below about 0.2 V, as the core's does
+vset setting 0 dc {iload}
+bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(pg_drive) v(pg_load) i(vinject)
+save v(vout) v(pg_drive) v(pg_load) i(vinject)
 op
 let pg_op = v(pg_load)
 let vout_op = v(vout)

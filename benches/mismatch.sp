@@ -5,6 +5,9 @@ bitreg untrimmed output with device mismatch, 1 mA
 vsupply supply 0 {vdd}
 rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
+* res_xhigh_po can give a false operating point of hundreds of volts, so
+* every operating point starts from the working state
+.nodeset v(xdut.vref)=1.22 v(vout)=1.8
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
@@ -14,7 +17,9 @@ rtrim3 trim3 0 1k
 lbond vout pad 1n
 resr pad cap {max(esr, 1u)}
 cout cap 0 {cout}
-iload vout 0 dc 1m
+* load current in amps on vset; it falls away below about 0.2 V, as the core's does
+vset setting 0 dc 1m
+bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1

@@ -5,6 +5,9 @@ bitreg wake-up load step, 0.1 to 10 mA in 100 ns
 vsupply supply 0 {vdd}
 rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
+* res_xhigh_po can give a false operating point of hundreds of volts, so
+* every operating point starts from the working state
+.nodeset v(xdut.vref)=1.22 v(vout)=1.8
 
 * code 0000 from the core logic
 rtrim0 trim0 0 1k
@@ -16,7 +19,9 @@ rtrim3 trim3 0 1k
 lbond vout pad 1n
 resr pad cap {max(esr, 1u)}
 cout cap 0 {cout}
-iload vout 0 pwl(0 0.1m 20u 0.1m 20.1u 10m)
+* load current in amps on vset; it falls away below about 0.2 V, as the core's does
+vset setting 0 pwl(0 0.1m 20u 0.1m 20.1u 10m)
+bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 * breakpoints every 25 ns for the first 30 us after the edge, so the
 * truncation control may take coarse steps only over the slow tail

@@ -6,6 +6,9 @@ trim codes of the whole regulator
 Vin supply 0 {vdd}
 Rin supply VIN 0.1
 Xdut VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 bitreg
+* res_xhigh_po can give a false operating point of hundreds of volts, so
+* every operating point starts from the working state
+.nodeset v(xdut.vref)=1.22 v(VOUT)=1.8
 Vss VSS 0 0
 
 * load and output network

@@ -1,4 +1,5 @@
 * bitreg, 1.8 V core-supply regulator
+.include $ROOT/spice/reference.spice
 .subckt bitreg VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3
 xref VIN VSS vref ibias_ea ibias_buf hold reference                 $ bandgap, bias sinks, power-on hold
 xea VIN VSS vref fb ea ibias_ea hold error_amp                      $ ota with rz-cc network and soft start
