@@ -29,3 +29,107 @@ Stale values after a failed analysis in the trim walk
    plot in place, so its VOUT would have been written again. Every analysis
    now starts after ``destroy all``, and the end time of the check transient
    is written with each code so that the post script rejects a short one.
+
+Error amplifier, gate buffer and pass array
+-------------------------------------------
+
+These runs were direct ngspice runs of the three cells in a closed loop with
+an ideal 1.228 V reference behind 10 kOhm, ideal bias sinks and a
+res_high_po divider, at typical passives in every process corner.
+
+BSIM parameter check stopped a long NMOS
+   nfet_g5v0d10v5 with 2 um fingers at L = 8 um fell in a model bin with a
+   negative Pclm, and ngspice stopped. The fingers were widened to 4 um.
+
+Phase margin 49.5 degrees at tt, 10 mA, 100 nF
+   The follower's gate-drain overlap loaded ea and the L = 8 um NMOS mirror
+   added a low pole. The follower was cut from 150 to 70 um and the
+   source-side mirror shortened to L = 4 um. ss_cold was then at 49.4 degrees,
+   so Rz was lowered from 0.30 to 0.27 MOhm, which gives 55.7 degrees there
+   and raises the ff_hot undershoot to 33.5 mV.
+
+VOUT 11 mV high at ss_cold
+   The cascoded PMOS source mirror needed 2.9 V with the cascodes' n-well on
+   VIN, so one mirror device ran in triode and the amplifier showed 7 mV of
+   offset. The cascodes were moved to their own wells and the mirror
+   widened.
+
+Cascode headroom at ff_hot with no load
+   The output cascode had 0.16 to 0.28 V across it with ea near 2.3 V. The
+   cascode's diode was made four times wider than the output cascode, which
+   lifts the source node and leaves 0.36 V, 0.25 V above saturation.
+
+Replica preset could not follow the supply ramp
+   A triode NMOS switched by ``clamp_on`` drew 394 uA at 3.3 V but could not
+   sink the 82 uA of Cc current at low VIN, so ``rc`` sat at 1.8 V instead of
+   0.6 V when hold released. It was replaced by a resistor-biased mirror
+   sink with an extra sink enabled only during hold, and the replica stays
+   connected until the clamp releases.
+
+res_xhigh_po ran away behind an open switch
+   A switched 97% tap of vref in res_xhigh_po, left floating when its MOS
+   switch opened, reached -114 kV in the operating point at ff_hot and
+   pulled vref to 16 V. The tap was removed and the clamp comparator takes
+   its 97% threshold from a 2:1 input pair instead, so the clamp releases on
+   fb against vref rather than against the soft-start node.
+
+Timer released the clamp before the comparator
+   With 0.1 uA into 5 pF the timer released at 47 us, ahead of the
+   comparator. The timer current was halved, so the comparator releases at
+   49 to 54 us and the timer, the backstop for an overload, at about 78 us.
+   A 3:1 comparator pair released at 95% because of body effect, so 2:1 is
+   used, which releases at about 97%.
+
+Reference
+---------
+
+Figures in this section come from ``signoff sim`` runs of the
+``reference_loop`` and ``reference_start`` benches on the schematic, and from
+direct ngspice runs of the reference alone under the same ngspice
+compatibility mode.
+
+Core stuck low at power-on
+   With the start-up kick into na and an op-amp tail copied only from the
+   core current, the amplifier had no bias while the core was off. VREF sat
+   near 0.6 V until VIN reached 3.2 V and then overshot to 2.5 V. Half of the
+   tail now comes from VREF through a resistor, and the kick goes into VREF.
+
+Kick never released
+   With the kick current close to the core's own current at ss and -40 C,
+   the amplifier balanced with its output device off and sense at zero. The
+   kick is now limited by a 1.5 MOhm resistor to well under the cold core
+   current.
+
+Slow start-up
+   With the input pair's n-well on the tail node, that node's capacitance
+   charged from a sub-microampere bias. The well was moved to VIN, and the
+   VREF-derived bias diode was widened from 8 to 32 um, which brought the
+   ss_cold settling from 36.6 to 28.8 us.
+
+Phase margin 43 to 47 degrees
+   The eight Q2 units slow the negative path through nb. A 0.5 pF capacitor
+   across R2 gives 58 to 64 degrees. A series zero resistor was tried first,
+   but it left a node without a DC path and gave false operating points.
+
+Line sensitivity 0.95 mV/V at ff_hot
+   Channel-length modulation in the L = 2 um output mirror moved the
+   second-stage output against the first. L = 4 um gives 0.32 mV/V. A
+   cascode on the second-stage device did not help and cost phase margin.
+
+Systematic offset of 6 mV at VREF
+   The second-stage device ran at a current density unlike the load it
+   mirrors. Its width was set to 5.6 um to match.
+
+False operating points of res_xhigh_po
+   A direct operating point gave VREF = -748 V, and a DC sweep jumped to
+   nb = 1,336 V. The kit's body resistance grows with the voltage across it,
+   so a solution with a huge voltage and little current exists numerically.
+   The reference benches set nodesets on the core nodes, measure line
+   sensitivity from a transient that holds VIN at 3.0 V and then 3.6 V, print
+   loop figures only when VREF is within 1.1 to 1.35 V, and reject a final
+   VREF outside that window.
+
+Hold stuck at -40 C
+   The hold threshold sat at 99% of the cold nominal core current, so hold
+   did not release at tt and -40 C. The sense divider was lengthened from
+   L = 190 to 214 um.
