@@ -1,13 +1,13 @@
-bitreg load regulation at the mid trim code, 0.1 to 10 mA
+bitreg load regulation at the mid trim code, 0 and 0.1 to 10 mA
 .include $ROOT/spice/bitreg.spice
 .param esr=0.1 cout=100n
 
-vsupply supply 0 {vdd}
+* power-on at no load, then a staircase of loads held 300 us each, five
+* tail time constants; a dc sweep or operating point can land
+* res_xhigh_po and the latches in false states
+vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
-* res_xhigh_po can give a false operating point of hundreds of volts, so
-* every operating point starts from the working state
-.nodeset v(xdut.vref)=1.22 v(vout)=1.8
 
 * code 0000 from the core logic
 rtrim0 trim0 0 1k
@@ -18,50 +18,48 @@ rtrim3 trim3 0 1k
 lbond vout pad 1n
 resr pad cap {max(esr, 1u)}
 cout cap 0 {cout}
+
 * load current in amps on vset; it falls away below about 0.2 V, as the core's does
-vset setting 0 dc 0.1m
+vset setting 0 pwl(0 0 400u 0 400.1u 0.1m 700u 0.1m 700.1u 0.3m 1000u 0.3m 1000.1u 1m
++ 1300u 1m 1300.1u 3m 1600u 3m 1600.1u 10m)
 bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.ea) v(xdut.vref) v(xdut.hold)
+save v(vout) v(vin) v(xdut.ea) v(xdut.vref) v(xdut.xea.clamp_on)
+tran 100n 1900u 0 2u
 
-* each load is its own operating point, because a dc sweep carries a
-* wrong solution of the start-up from one point to the next
-set vout_low = 100
-set vout_high = -100
-set ea_low = 100
-foreach load 0.1m 0.3m 1m 3m 10m
-  reset
-  alter vset dc=$load
-  op
-  let vout_here = v(vout)
-  let ea_here = v(xdut.ea)
-  let vref_here = v(xdut.vref)
-  echo "point $load: vout $&vout_here ea $&ea_here vref $&vref_here"
-  if vout_here < $vout_low
-    set vout_low = "$&vout_here"
-  end
-  if vout_here > $vout_high
-    set vout_high = "$&vout_here"
-  end
-  if ea_here < $ea_low
-    set ea_low = "$&ea_here"
-  end
+* each plateau is read over its last 20 us, and its drift against 20 us
+* taken 40 us earlier
+meas tran vout_0 avg v(vout) from=380u to=400u
+meas tran vout_1 avg v(vout) from=680u to=700u
+meas tran vout_2 avg v(vout) from=980u to=1000u
+meas tran vout_3 avg v(vout) from=1280u to=1300u
+meas tran vout_4 avg v(vout) from=1580u to=1600u
+meas tran vout_5 avg v(vout) from=1880u to=1900u
+meas tran early_1 avg v(vout) from=640u to=660u
+meas tran early_5 avg v(vout) from=1840u to=1860u
+meas tran ea_0 avg v(xdut.ea) from=380u to=400u
+meas tran ea_5 avg v(xdut.ea) from=1880u to=1900u
+meas tran vin_0 avg v(vin) from=380u to=400u
+meas tran vref_0 avg v(xdut.vref) from=380u to=400u
+meas tran clamp_0 avg v(xdut.xea.clamp_on) from=380u to=400u
+compose loaded values $&vout_1 $&vout_2 $&vout_3 $&vout_4 $&vout_5
+let vout_low = vecmin(loaded)
+let vout_high = vecmax(loaded)
+let load_mv = 1000 * (vout_high - vout_low)
+let source_headroom = vin_0 - ea_0
+let drift_mv = 1000 * max(abs(vout_1 - early_1), abs(vout_5 - early_5))
+echo "plateaus: $&vout_0 $&vout_1 $&vout_2 $&vout_3 $&vout_4 $&vout_5"
+if (vref_0 > 1.1) & (vref_0 < 1.35) & (clamp_0 < 0.4) & (drift_mv < 0.5)
+  echo "vout_min = $&vout_low"
+  echo "vout_max = $&vout_high"
+  echo "load_reg_mv = $&load_mv"
+  echo "vout_0ma = $&vout_0"
+  echo "ea_sink_headroom_v = $&ea_5"
+  echo "ea_source_headroom_v = $&source_headroom"
+else
+  echo "error: the load staircase did not settle in the working state (drift $&drift_mv mV)"
 end
-let load_mv = 1000 * ($vout_high - $vout_low)
-echo "vout_min = $vout_low"
-echo "vout_max = $vout_high"
-echo "load_reg_mv = $&load_mv"
-echo "ea_sink_headroom_v = $ea_low"
-
-* no-load point, where ea sits highest
-reset
-alter vset dc=0
-op
-let vout_none = v(vout)
-let source_headroom = v(vin) - v(xdut.ea)
-echo "vout_0ma = $&vout_none"
-echo "ea_source_headroom_v = $&source_headroom"
 .endc
 .end

@@ -18,7 +18,8 @@ cw_fb fb 0 30f
 cw_hold hold 0 40f
 * res_xhigh_po can give a false operating point of hundreds of volts, so
 * every operating point starts from the working state
-.nodeset v(vref)=1.22 v(vout)=1.8
+.nodeset v(vref)=1.22 v(vout)=1.8 v(hold)=0 v(xea.clamp_on)=0
++ v(xref.na)=0.7 v(xref.nb)=0.7 v(xref.xcore.e2)=0.64
 
 * middlebrook injection: series voltage, then shunt current
 vinject pg_load pg_drive dc 0 ac 1
@@ -40,8 +41,30 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vout) v(pg_drive) v(pg_load) i(vinject)
-op
+save v(vout) v(pg_drive) v(pg_load) i(vinject) v(vref)
+* res_xhigh_po and the latches can put the operating point in a false
+* state, so it is checked and retried from gmin stepping, then with a larger
+* gmin; a run that finds no working state prints no figures
+set op_tries = 0
+set op_ok = 0
+repeat 3
+  let tries = $op_tries + 1
+  set op_tries = "$&tries"
+  if $op_tries = 2
+    option noopiter
+  end
+  if $op_tries = 3
+    option gmin=1e-10
+  end
+  op
+  let vref_check = v(vref)
+  let vout_check = v(vout)
+  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1)
+    set op_ok = 1
+    break
+  end
+end
+echo "op_tries = $op_tries"
 let pg_op = v(pg_load)
 let vout_op = v(vout)
 echo "vout_op = $&vout_op"
@@ -64,6 +87,11 @@ let tv_re = real(tv)
 let tv_im = imag(tv)
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata loop.txt tv_re tv_im ti_re ti_im
+* the post script finds no file, and fails, after a false operating point
+if $op_ok
+  wrdata loop.txt tv_re tv_im ti_re ti_im
+else
+  echo "error: no valid operating point"
+end
 .endc
 .end

@@ -7,7 +7,8 @@ rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
 * res_xhigh_po can give a false operating point of hundreds of volts, so
 * every operating point starts from the working state
-.nodeset v(xdut.vref)=1.22 v(vout)=1.8
+.nodeset v(xdut.vref)=1.22 v(vout)=1.8 v(xdut.hold)=0 v(xdut.xea.clamp_on)=0
++ v(xdut.xref.na)=0.7 v(xdut.xref.nb)=0.7 v(xdut.xref.xcore.e2)=0.64
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
@@ -23,8 +24,30 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(vin)
-op
+save v(vout) v(vin) v(xdut.vref)
+* res_xhigh_po and the latches can put the operating point in a false
+* state, so it is checked and retried from gmin stepping, then with a larger
+* gmin; a run that finds no working state prints no figures
+set op_tries = 0
+set op_ok = 0
+repeat 3
+  let tries = $op_tries + 1
+  set op_tries = "$&tries"
+  if $op_tries = 2
+    option noopiter
+  end
+  if $op_tries = 3
+    option gmin=1e-10
+  end
+  op
+  let vref_check = v(xdut.vref)
+  let vout_check = v(vout)
+  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1)
+    set op_ok = 1
+    break
+  end
+end
+echo "op_tries = $op_tries"
 let vout_start = v(vout)
 echo "vout_op = $&vout_start"
 ac dec 20 10 100meg
@@ -33,9 +56,13 @@ meas ac psrr_10k find rejection at=10k
 meas ac psrr_100 find rejection at=100
 meas ac psrr_1meg find rejection at=1meg
 meas ac psrr_worst min rejection from=10 to=100meg
-echo "psrr_db = $&psrr_10k"
-echo "psrr_100hz_db = $&psrr_100"
-echo "psrr_1mhz_db = $&psrr_1meg"
-echo "psrr_worst_db = $&psrr_worst"
+if $op_ok
+  echo "psrr_db = $&psrr_10k"
+  echo "psrr_100hz_db = $&psrr_100"
+  echo "psrr_1mhz_db = $&psrr_1meg"
+  echo "psrr_worst_db = $&psrr_worst"
+else
+  echo "error: no valid operating point"
+end
 .endc
 .end

@@ -8,7 +8,8 @@ rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
 * res_xhigh_po can give a false operating point of hundreds of volts, so
 * every operating point starts from the working state
-.nodeset v(xdut.vref)=1.22 v(vout)=1.8
+.nodeset v(xdut.vref)=1.22 v(vout)=1.8 v(xdut.hold)=0 v(xdut.xea.clamp_on)=0
++ v(xdut.xref.na)=0.7 v(xdut.xref.nb)=0.7 v(xdut.xref.xcore.e2)=0.64
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
@@ -27,12 +28,39 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vout) v(xdut.xea.rc) v(xdut.hold) v(xdut.xea.clamp_on) v(xdut.ea) v(xdut.vref)
-op
+* res_xhigh_po and the latches can put the operating point in a false
+* state, so it is checked and retried from gmin stepping, then with a larger
+* gmin; a run that finds no working state prints no figures
+set op_tries = 0
+set op_ok = 0
+repeat 3
+  let tries = $op_tries + 1
+  set op_tries = "$&tries"
+  if $op_tries = 2
+    option noopiter
+  end
+  if $op_tries = 3
+    option gmin=1e-10
+  end
+  op
+  let vref_check = v(xdut.vref)
+  let vout_check = v(vout)
+  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1)
+    set op_ok = 1
+    break
+  end
+end
+echo "op_tries = $op_tries"
 let vout_final = v(vout)
 let rc_final = v(xdut.xea.rc)
 echo "vout_op = $&vout_final"
 echo "rc_op = $&rc_final"
-print vout_final rc_final > startup_op.txt
+let vref_final = v(xdut.vref)
+if $op_ok
+  print vout_final rc_final vref_final > startup_op.txt
+else
+  echo "error: no valid operating point at the final supply"
+end
 
 tran 20n 200u 0 200n
 wrdata startup.txt v(vout) v(xdut.xea.rc) v(xdut.hold) v(xdut.xea.clamp_on) v(xdut.ea) v(xdut.vref)

@@ -1,27 +1,28 @@
 trim codes of the whole regulator
-.param iload=1m
-.param bit0=0 bit1=0 bit2=0 bit3=0
 .include $ROOT/spice/bitreg.spice
+.param iload=1m
 
-Vin supply 0 {vdd}
+* power-on at code -8, then the codes upward, 300 us each; the operating
+* point search can land res_xhigh_po and the latches in false states
+Vin supply 0 pwl(0 0 10u {vdd})
 Rin supply VIN 0.1
 Xdut VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 bitreg
-* res_xhigh_po can give a false operating point of hundreds of volts, so
-* every operating point starts from the working state
-.nodeset v(xdut.vref)=1.22 v(VOUT)=1.8
 Vss VSS 0 0
 
 * load and output network
-Iload VOUT 0 {iload}
+* load current in amps on vset; it falls away below about 0.2 V, as the core's does
+vset setting 0 dc {iload}
+bload VOUT 0 i = v(setting) * tanh(max(v(VOUT), 0) / 0.1)
 Lbond VOUT pad 1n
 Resr pad plate 0.1
 Cout plate 0 100n
 
-* trim pins from the core's logic
-Vtrim0 drive0 0 {bit0*vcore}
-Vtrim1 drive1 0 {bit1*vcore}
-Vtrim2 drive2 0 {bit2*vcore}
-Vtrim3 drive3 0 {bit3*vcore}
+* trim pins from the core's logic, counting -8 to +7 in two's complement
+* with the first code held 400 us for power-on
+Vtrim0 drive0 0 pulse(0 {vcore} 400u 100n 100n 299.9u 600u)
+Vtrim1 drive1 0 pulse(0 {vcore} 700u 100n 100n 599.9u 1200u)
+Vtrim2 drive2 0 pulse(0 {vcore} 1300u 100n 100n 1199.9u 2400u)
+Vtrim3 drive3 0 pwl(0 {vcore} 2500u {vcore} 2500.1u 0)
 Rtrim0 drive0 TRIM0 1k
 Rtrim1 drive1 TRIM1 1k
 Rtrim2 drive2 TRIM2 1k
@@ -29,37 +30,28 @@ Rtrim3 drive3 TRIM3 1k
 
 .control
 set num_threads=1
-save vout
+save v(VOUT) v(xdut.vref) v(xdut.xea.clamp_on)
+tran 100n 4900u 0 2u
+meas tran vref_first avg v(xdut.vref) from=350u to=400u
+meas tran clamp_first avg v(xdut.xea.clamp_on) from=350u to=400u
 echo code vout vout_settled settled_at > trim_codes.txt
 
-* codes -8 to +7 as two's-complement words
-foreach word 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7
-  let value = $word
-  let b0 = value - 2*floor(value/2)
-  let b1 = floor(value/2) - 2*floor(value/4)
-  let b2 = floor(value/4) - 2*floor(value/8)
-  let b3 = floor(value/8)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
-  alterparam bit3 = $&b3
-  reset
-  let code = value - 16*b3
-  set code = "$&code"
-
-  * clear old plots first: a failed analysis must leave no value behind
-  unset vout
-  destroy all
-  op
-  set vout = "$&v(vout)"
-
-  * a point that is not a true operating point drifts in this transient
-  destroy all
-  tran 0.5u 10u
-  let last = length(time) - 1
-  let settled = v(vout)[last]
-  let ended = time[last]
-  echo $code $vout $&settled $&ended >> trim_codes.txt
+* each plateau is read 30 to 50 us before its end, and again over its last
+* 10 us to show any drift left
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let code = $step - 8
+  let plateau_end = 400e-6 + $step * 300e-6
+  let mean_from = plateau_end - 50e-6
+  let mean_to = plateau_end - 30e-6
+  let settled_from = plateau_end - 10e-6
+  let held = 300e-6 + 100e-6 * ($step = 0)
+  meas tran vout_mean avg v(VOUT) from=$&mean_from to=$&mean_to
+  meas tran vout_end avg v(VOUT) from=$&settled_from to=$&plateau_end
+  set vout = "$&vout_mean"
+  if (vref_first < 1.1) | (vref_first > 1.35) | (clamp_first > 0.4)
+    set vout = "no_working_state"
+  end
+  echo $&code $vout $&vout_end $&held >> trim_codes.txt
 end
 .endc
 .end

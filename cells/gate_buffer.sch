@@ -119,7 +119,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=p61 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=p61 sig_type=std_logic lab=runsup}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=p62 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=p63 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 980 0 0 0 {name=p64 sig_type=std_logic lab=hold}
@@ -143,3 +143,22 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=p72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=p73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=p74 sig_type=std_logic lab=hold}
 T {hold inverter} 1160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=M8
+W=5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=p81 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=p82 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=p83 sig_type=std_logic lab=runsup}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=p84 sig_type=std_logic lab=ibias}
+T {copy of M1 feeding the hold inverter: run rises only once the bias flows, so the follower never starts without its pull-up} 1360 50 0 0 0.2 0.2 {}

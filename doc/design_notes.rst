@@ -133,3 +133,32 @@ Hold stuck at -40 C
    The hold threshold sat at 99% of the cold nominal core current, so hold
    did not release at tt and -40 C. The sense divider was lengthened from
    L = 190 to 214 um.
+
+Whole regulator
+---------------
+
+Pass array fully on when hold released
+   In the first power-on of the whole regulator at tt with 100 nF, VOUT
+   jumped to 2.4 V within 2 us of hold's release and then drained slowly.
+   The reference releases hold on its core current, while its ibias_buf
+   output, a vref-over-resistor current from a local loop, was still near
+   zero, so the gate buffer's 55 uA pull-up had no bias. Once its follower
+   was enabled it pulled the pass gate down to 1.6 V and the pass array
+   delivered 190 mA. The block benches had used ideal bias sinks and could
+   not show it. The hold inverter of the gate buffer is now fed by a copy of
+   its own bias diode, so the follower is enabled only once its bias flows
+   (step bench at tt, which now starts with a power-on).
+
+Operating points in false states
+   The operating-point search of the whole regulator, and DC sweeps, landed
+   in false states in about one point in twenty: VREF of -716 V from
+   res_xhigh_po, a reference latched near VIN, VOUT at 0 or 0.6 V with a
+   latch left set, or an ngspice error from the resistor model's power
+   function, which voids the run. Nodesets on the reference, retries and a
+   transient operating point each removed some cases and added others. The
+   transient and DC benches (step, load, line, trim, iq, mismatch, line_step)
+   therefore start from a 10 us power-on and read settled plateaus, which is
+   also how the part starts on silicon. The AC benches (loop, psrr) and the
+   startup bench's own operating point keep a checked operating point with
+   nodesets on the reference and the latches, retried with gmin stepping and
+   then a larger gmin, and print no figures when no working state is found.
