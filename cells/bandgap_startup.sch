@@ -96,13 +96,13 @@ C {devices/lab_pin.sym} 1220 530 0 0 {name=p48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=p49 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=p50 sig_type=std_logic lab=vss}
 T {holds nh low down to half the release current} 1250 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CH1 model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CH1 model=cap_mim_m3_1 W=35.7 L=35.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=p51 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1600 530 0 0 {name=p52 sig_type=std_logic lab=nh}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 500 0 0 {name=CH2 model=cap_mim_m3_2 W=11.3 L=11.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 500 0 0 {name=CH2 model=cap_mim_m3_2 W=35.7 L=35.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 470 0 0 {name=p53 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1800 530 0 0 {name=p54 sig_type=std_logic lab=nh}
-T {0.5 pF to vin: nh follows vin up during a ramp, and a falling vin step pushes it further from the threshold} 1830 480 0 0 0.2 0.2 {}
+T {5 pF to vin: nh follows vin up during a ramp, a falling vin step pushes it further from the threshold, and the release waits a few us for the bias outputs} 1830 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 750 0 0 {name=M10 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 0 {name=p55 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 20 780 0 0 {name=p56 sig_type=std_logic lab=nhb}

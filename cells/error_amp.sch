@@ -259,18 +259,18 @@ C {devices/lab_pin.sym} 400 430 0 0 {name=p155 sig_type=std_logic lab=vin}
 T {Cc, stacked half} 360 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 600 400 0 0 {name=R2
 W=0.69
-L=309
+L=250
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 370 0 0 {name=p156 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 600 370 0 0 {name=p156 sig_type=std_logic lab=ssin}
 C {devices/lab_pin.sym} 600 430 0 0 {name=p157 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 580 400 0 0 {name=p158 sig_type=std_logic lab=vss}
-T {soft start, 0.95 MOhm} 560 450 0 0 0.2 0.2 {}
+T {soft start, 0.79 MOhm with C3 and C4: 10 us, fast enough for the band by 100 us at ss_cold, slow enough to keep the 1 uF overshoot inside it at tt} 560 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C3 model=cap_mim_m3_1 W=25 L=25 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=p159 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 800 430 0 0 {name=p160 sig_type=std_logic lab=vss}
-T {soft start, 6.3 pF of 12.6 pF: 12 us} 760 450 0 0 0.2 0.2 {}
+T {soft start, 6.3 pF of 12.6 pF} 760 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 400 0 0 {name=C4 model=cap_mim_m3_2 W=25 L=25 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 370 0 0 {name=p161 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=p162 sig_type=std_logic lab=vss}
@@ -911,3 +911,22 @@ C {devices/lab_pin.sym} 1820 2030 0 0 {name=p298 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 2000 0 0 {name=p299 sig_type=std_logic lab=nboost}
 C {devices/lab_pin.sym} 1820 2000 0 1 {name=p300 sig_type=std_logic lab=vss}
 T {hold-only sink, six of M44} 1760 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 400 0 0 {name=M60
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 370 0 0 {name=p440 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1420 430 0 0 {name=p441 sig_type=std_logic lab=ssin}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=p442 sig_type=std_logic lab=holdb}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=p443 sig_type=std_logic lab=vss}
+T {soft start off vref in hold: the discharge must not load the reference while it starts} 1360 450 0 0 0.2 0.2 {}
