@@ -162,3 +162,33 @@ Operating points in false states
    startup bench's own operating point keep a checked operating point with
    nodesets on the reference and the latches, retried with gmin stepping and
    then a larger gmin, and print no figures when no working state is found.
+
+Power-on at ss_cold settled late
+   With the first cut, VOUT at ss_cold entered its 1% band only 113 to 132 us
+   after the start of the ramp (startup bench, four load and capacitor
+   cases). The reference stalled with VREF near 0.83 V from 10 to 38 us,
+   because during hold the soft-start resistor, whose far end is held at
+   0 V, loads vref with about 0.9 uA against the 1.5 uA start-up kick, so
+   hold released only at 41.7 us. Three attempts followed, each run with the
+   startup bench at tt, ss_cold and ff_hot.
+
+   #. A switch now opens the soft-start resistor from vref during hold. Hold
+      released at 26.9 us, but before the reference's ibias_buf flowed, so
+      the gate buffer's follower was enabled 1 us after the error amplifier
+      had wound ea down, and VOUT peaked at 2.26 V (100 nF, 10 mA).
+   #. The hold comparator's capacitor was raised from 0.5 to 5 pF, which
+      delays the release by a few microseconds until the bias outputs flow.
+      The overshoot was gone (peak 1.80 V) and the settling took 99.6 to
+      118.6 us.
+   #. The soft start was shortened from 12 to 8 us. ss_cold then settled in
+      74 to 86 us, but at tt with 1 uF and 0.1 mA the faster finish left VOUT
+      0.5 mV above its band, where it drains only through the load, and
+      settled at 108 us. A 10 us soft start was kept, which settles at tt in
+      60 to 72 us and at ss_cold in 87 to 102 us, two of the four cases just
+      over the limit.
+
+   The remaining error is the replica preset, which sits 0.15 V above the
+   Rz-Cc node's operating point at ss_cold and 10 mA (0.73 against 0.585 V)
+   and 0.18 V below it at tt and 0.1 mA, so each end of the load range is
+   left with a tail that decays with Rz and Cc. The startup_settle row stays
+   open at ss_cold.

@@ -42,7 +42,8 @@ simulation.
      - Rz near 0.3 MOhm with Cc near 250 pF, a follower bias that does not
        fall at cold, parasitic poles kept four times above crossover.
      - ``loop`` at every corner over load, capacitor and ESR (``pm_deg``,
-       ``gm_db``)
+       ``gm_db``); C_ea and g_m,sf are not printed, because signoff renumbers
+       devices and their operating-point values need a schematic-only run
    * - R4
      - serious
      - At ff_hot with 100 nF and 0.3 Ohm ESR the pass array's change in
@@ -90,8 +91,8 @@ simulation.
        phase margin drops to about 25 degrees.
      - A 10 uA divider, a quiescent bench that starts from its operating
        point, and the no-load margin recorded in the datasheet.
-     - ``iq`` (``iq_ua``, ``vout_drift_mv``); the no-load loop run is not
-       made yet
+     - ``iq`` (``iq_ua``, ``vout_drift_mv``, read after a power-on); the
+       no-load loop run and the datasheet entry are not made yet
    * - R10
      - minor
      - A downward trim move at 0.1 mA and 1 uF takes about 1 ms, because the
@@ -99,8 +100,8 @@ simulation.
        decided sooner reads the old level.
      - The trim search waits per bit for the settling time that the model
        gives.
-     - Not built yet: the model and the trim-search logic are listed in the
-       open items
+     - Not built yet. The model and the trim-search logic are open items in
+       the pending list, and the transistor run of the -8 step is not made
    * - R11
      - serious
      - A fixed sink on the Rz-Cc node that stops at 95% of the soft start
@@ -126,3 +127,28 @@ simulation.
      - The regulated value is read 500 us after the edge, with the 20 us
        value printed beside it.
      - ``step`` (``vout_20us`` beside ``vout_loaded``)
+   * - C1
+     - serious
+     - VIN falls from 3.6 to 3.0 V in 1 us at 10 mA. A hold detector without
+       hysteresis or delay can see the core current dip and re-assert hold,
+       which switches the pass gate to VIN and drops the core supply.
+     - The hold comparator has 2:1 hysteresis (hold returns only below half
+       the release current) and a 5 pF capacitor to VIN that a falling VIN
+       pushes away from the threshold.
+     - ``line_step`` at every corner (``hold_peak_v``, row
+       ``hold_after_line_step``, at most 0.4 V); hold stays below 1 uV
+   * - C2
+     - serious
+     - The Rz-Cc clamp releases when fb first reaches 99% of the soft-start
+       node. An offset, or a load that holds VOUT just under the level, can
+       keep it from ever reaching 99%, so the clamp stays on and the loop
+       runs without its integrator.
+     - The clamp releases at about 97% of vref, from a comparator whose
+       unequal pair sets the offset, or when a timer runs out (about 78 us at
+       tt), whichever comes first. Hold resets the latch.
+     - ``startup`` at every corner (``clamp_on_end_v``, row
+       ``clamp_released``, at most 0.4 V)
+
+Both cases held for the plan. The clamp compares fb with vref rather than
+with the soft-start node, because a 97% tap of vref in res_xhigh_po, cut off
+by its switch, ran away in the operating point.
