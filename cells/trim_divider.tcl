@@ -125,25 +125,25 @@ for {set i 0} {$i < 15} {incr i} {
     incr y 100
 }
 
-# lower leg
-set above tap15
-for {set i 1} {$i <= $bottom_units} {incr i} {
-    set below [expr {$i == $bottom_units ? "vss" : "lower$i"}]
-    resistor RL$i $x $y $above $below $width $unit_length "leg unit, one size for matching"
-    set above $below
-    incr y 100
+# a string of equal units from one net to another, one row each
+proc chain {prefix inner x y from to count width length reason} {
+    set above $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set below [expr {$i == $count ? $to : "$inner$i"}]
+        resistor $prefix$i $x $y $above $below $width $length $reason
+        set above $below
+        incr y 100
+    }
+    return $y
 }
+
+# lower leg
+set y [chain RL lower $x $y tap15 vss $bottom_units $width $unit_length "leg unit, one size for matching"]
 
 # pull to the mid tap
 set x 400
 set y 0
-set above tap8
-for {set i 1} {$i <= $pull_units} {incr i} {
-    set below [expr {$i == $pull_units ? "fb" : "pull$i"}]
-    resistor RP$i $x $y $above $below $pull_width $pull_length "2 MOhm holds fb at the mid tap without supply"
-    set above $below
-    incr y 100
-}
+set y [chain RP pull $x $y tap8 fb $pull_units $pull_width $pull_length "2 MOhm holds fb at the mid tap without supply"]
 
 # feed-forward capacitor, fb on the shared middle plate
 incr y 100
