@@ -2,10 +2,11 @@ bitreg line regulation, 3.0 to 3.6 V at 10 mA
 .include $ROOT/spice/bitreg.spice
 .param esr=0.1 cout=100n
 
-* power-on to 3.0 V, then a staircase of supplies held 300 us each; a dc
-* sweep can land res_xhigh_po and the latches in false states
-vsupply supply 0 pwl(0 0 10u 3.0 400u 3.0 401u 3.15 700u 3.15 701u 3.3 1000u 3.3 1001u 3.45
-+ 1300u 3.45 1301u 3.6)
+* power-on to the corner supply, then a staircase from 3.0 to 3.6 V held
+* 300 us a step; a dc sweep can land res_xhigh_po and the latches in false
+* states
+vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 61u 3.0 400u 3.0 401u 3.15 700u 3.15 701u 3.3
++ 1000u 3.3 1001u 3.45 1300u 3.45 1301u 3.6)
 rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
 

@@ -2,8 +2,8 @@ bitreg supply step from 3.6 to 3.0 V in 1 us at 10 mA
 .include $ROOT/spice/bitreg.spice
 .param esr=0.1 cout=100n iload=10m
 
-* power-on to 3.6 V, then the step, at every corner
-vsupply supply 0 pwl(0 0 10u 3.6 400u 3.6 401u 3.0)
+* power-on to the corner supply, then 3.6 V, then the step, at every corner
+vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 61u 3.6 400u 3.6 401u 3.0)
 rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
 
