@@ -62,7 +62,9 @@ else
   echo "error: no valid operating point at the final supply"
 end
 
-tran 20n 200u 0 200n
+* a 200 ns step left the ss_cold and ff_hot cases 5 to 60 us off their
+* converged settling times, so the step is held to 20 ns
+tran 10n 200u 0 20n
 wrdata startup.txt v(vout) v(xdut.xea.rc) v(xdut.hold) v(xdut.xea.clamp_on) v(xdut.ea) v(xdut.vref)
 .endc
 .end

@@ -189,6 +189,15 @@ Power-on at ss_cold settled late
 
    The remaining error is the replica preset, which sits 0.15 V above the
    Rz-Cc node's operating point at ss_cold and 10 mA (0.73 against 0.585 V)
-   and 0.18 V below it at tt and 0.1 mA, so each end of the load range is
-   left with a tail that decays with Rz and Cc. The startup_settle row stays
-   open at ss_cold.
+   and 0.18 to 0.24 V below it at 0.1 mA, so each end of the load range is
+   left with a tail that decays with Rz and Cc.
+
+Settling times depended on the time step
+   With a 200 ns largest step the startup bench gave 102 us at ss_cold and
+   46 us at ff_hot with 1 uF and 0.1 mA. With 50 and 20 ns steps the ss_cold
+   cases converged to 85 to 97 us, while the ff_hot case gave 112 to 114 us
+   with the trapezoidal rule and 46 us with Gear integration at 50 ns. That
+   case overshoots to 1.8106 V against a band edge of 1.8083 V, so a small
+   change in the clamp's release tips it over the edge, and it is taken as
+   the real outcome. The bench now runs with a 20 ns largest step, and the
+   startup_settle row stays open for that case.
