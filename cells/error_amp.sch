@@ -930,3 +930,22 @@ C {devices/lab_pin.sym} 1420 430 0 0 {name=p441 sig_type=std_logic lab=ssin}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=p442 sig_type=std_logic lab=holdb}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=p443 sig_type=std_logic lab=vss}
 T {soft start off vref in hold: the discharge must not load the reference while it starts} 1360 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=M61
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=p610 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=p611 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=p612 sig_type=std_logic lab=holdb}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=p613 sig_type=std_logic lab=vin}
+T {holds cmp at not reached through hold, so a comparator whose bias is still starting cannot release the clamp as hold falls} 1560 450 0 0 0.2 0.2 {}

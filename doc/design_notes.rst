@@ -190,14 +190,26 @@ Power-on at ss_cold settled late
    The remaining error is the replica preset, which sits 0.15 V above the
    Rz-Cc node's operating point at ss_cold and 10 mA (0.73 against 0.585 V)
    and 0.18 to 0.24 V below it at 0.1 mA, so each end of the load range is
-   left with a tail that decays with Rz and Cc.
+   left with a tail that decays with Rz and Cc, and ss_cold keeps only a few
+   microseconds of margin.
 
 Settling times depended on the time step
    With a 200 ns largest step the startup bench gave 102 us at ss_cold and
    46 us at ff_hot with 1 uF and 0.1 mA. With 50 and 20 ns steps the ss_cold
    cases converged to 85 to 97 us, while the ff_hot case gave 112 to 114 us
-   with the trapezoidal rule and 46 us with Gear integration at 50 ns. That
-   case overshoots to 1.8106 V against a band edge of 1.8083 V, so a small
-   change in the clamp's release tips it over the edge, and it is taken as
-   the real outcome. The bench now runs with a 20 ns largest step, and the
-   startup_settle row stays open for that case.
+   with the trapezoidal rule and 46 us with Gear integration at 50 ns. The
+   bench now runs with a 20 ns largest step.
+
+Clamp released as hold fell at ff_hot
+   In the slow ff_hot case above, clamp_on fell at 14 us, together with
+   hold, instead of near 45 us. The clamp comparator's output node sat low
+   while its tail bias was still starting, which reads as fb having reached
+   97% of vref, so the latch was reset at once and the Rz-Cc node was left
+   free through the soft start. VOUT then overshot to 1.8106 V and drained
+   through the 0.1 mA load. A PMOS switch now holds the comparator output at
+   the not-reached level through hold, so the latch can only be reset by an
+   active comparator or by the timer. A weak always-on pull-up was tried
+   first, but its current shifted the comparator's threshold and moved the
+   ss_cold settling to 101 us. With the switch, power-on settles in 60 to
+   69 us at tt, 85 to 97 us at ss_cold and 42 to 50 us at ff_hot (startup
+   bench, schematic).
