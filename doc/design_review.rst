@@ -145,7 +145,9 @@ simulation.
        runs without its integrator.
      - The clamp releases at about 97% of vref, from a comparator whose
        unequal pair sets the offset, or when a timer runs out (about 78 us at
-       tt), whichever comes first. Hold resets the latch.
+       tt), whichever comes first. Hold sets the latch, and the comparator
+       output is held at not reached through hold, so that a comparator whose
+       bias is still starting cannot release the clamp as hold falls.
      - ``startup`` at every corner (``clamp_on_end_v``, row
        ``clamp_released``, at most 0.4 V)
 
