@@ -19,7 +19,9 @@ cout cap 0 {cout}
 .control
 set num_threads=1
 save v(vout) i(vsupply) v(xdut.vref) v(xdut.xea.clamp_on)
-tran 100n 500u 0 2u
+* a 2 us largest step let power-on land res_xhigh_po in a false state of
+* several volts at ff_hot, so the step is held to 100 ns
+tran 100n 500u 0 100n
 meas tran supply_current avg i(vsupply) from=400u to=500u
 meas tran vout_start avg v(vout) from=400u to=410u
 meas tran vout_end avg v(vout) from=490u to=500u

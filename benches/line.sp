@@ -26,7 +26,9 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 .control
 set num_threads=1
 save v(vout) v(xdut.vref) v(xdut.xea.clamp_on)
-tran 100n 1600u 0 2u
+* a 2 us largest step let power-on land res_xhigh_po in a false state of
+* several volts at ff_hot, so the step is held to 100 ns
+tran 100n 1600u 0 100n
 
 * each plateau is read over its last 20 us
 meas tran vout_1 avg v(vout) from=380u to=400u

@@ -23,7 +23,9 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 .control
 set num_threads=1
 save v(vout) v(xdut.hold) v(xdut.vref) v(xdut.xea.clamp_on)
-tran 10n 520u 0 1u
+* a 1 us largest step can land power-on in a false state, so it is held
+* to 100 ns
+tran 10n 520u 0 100n
 meas tran vref_before avg v(xdut.vref) from=380u to=400u
 meas tran clamp_before avg v(xdut.xea.clamp_on) from=380u to=400u
 meas tran hold_before max v(xdut.hold) from=380u to=400u

@@ -158,7 +158,11 @@ Operating points in false states
    transient operating point each removed some cases and added others. The
    transient and DC benches (step, load, line, trim, iq, mismatch, line_step)
    therefore start from a 10 us power-on and read settled plateaus, which is
-   also how the part starts on silicon. The AC benches (loop, psrr) and the
+   also how the part starts on silicon. A power-on with a 2 us largest step
+   once ended with VREF at 5.0 V and VOUT at VIN (trim bench at ff_hot), a
+   state above the supply that only the resistor model allows, so those
+   benches hold the step to 100 ns and check VREF and the clamp before any
+   figure is printed. The AC benches (loop, psrr) and the
    startup bench's own operating point keep a checked operating point with
    nodesets on the reference and the latches, retried with gmin stepping and
    then a larger gmin, and print no figures when no working state is found.
