@@ -64,8 +64,9 @@ Start-up and hold
    stage off and the kick never releases. This was seen with 0.75 MΩ at ss, 3.6
    V and −40 °C, in a schematic run of the reference alone. Hold is high while
    the sensed current is low. A second comparator on the full sense voltage
-   keeps hold released down to half the release current, and 0.5 pF from the
-   hold node to vin delays a re-assertion by several µs.
+   keeps hold released down to half the release current, and 5 pF from the
+   comparator node to vin delays a re-assertion and holds the release back a
+   few µs, until the bias outputs flow.
 
 Compensation
    A dominant pole of 1 pF sits on the first-stage output. A 0.5 pF capacitor
@@ -130,10 +131,11 @@ dc_gain_db              75.7      82.2       70.5
 vref_v                  1.2241    1.2223     1.2218
 vref_line_mv_per_v      0.27      0.25       0.32       0.7 (budget)
 settle_us               18.2      28.8       13.5       ≤ 50
-hold_release_us         17.8      28.4       12.8
+hold_release_us         18.2      29.0       13.1
 ======================  ========  =========  =========  ========
 
-Runs: reference_loop and reference_start at each corner. The start-up misses
+Runs: reference_loop and reference_start at each corner; hold_release_us is
+from the CI run after the comparator capacitor was raised to 5 pF. The start-up misses
 its 20 µs budget at ss_cold, while meeting the specification's 50 µs. At the
 release of hold the sense voltage stands at 83% (tt), 94% (ss) and 75% (ff) of
 its final value in direct ngspice runs of reference_start (schematic), so the
