@@ -41,7 +41,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vout) v(pg_drive) v(pg_load) i(vinject) v(vref)
+save v(vout) v(pg_drive) v(pg_load) i(vinject) v(vref) v(hold) v(xea.clamp_on)
 * res_xhigh_po and the latches can put the operating point in a false
 * state, so it is checked and retried from gmin stepping, then with a larger
 * gmin; a run that finds no working state prints no figures
@@ -59,7 +59,9 @@ repeat 3
   op
   let vref_check = v(vref)
   let vout_check = v(vout)
-  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1)
+  let hold_check = v(hold)
+  let clamp_check = v(xea.clamp_on)
+  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1) & (hold_check < 0.4) & (clamp_check < 0.4)
     set op_ok = 1
     break
   end

@@ -24,7 +24,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.vref)
+save v(vout) v(vin) v(xdut.vref) v(xdut.hold) v(xdut.xea.clamp_on)
 * res_xhigh_po and the latches can put the operating point in a false
 * state, so it is checked and retried from gmin stepping, then with a larger
 * gmin; a run that finds no working state prints no figures
@@ -42,7 +42,9 @@ repeat 3
   op
   let vref_check = v(xdut.vref)
   let vout_check = v(vout)
-  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1)
+  let hold_check = v(xdut.hold)
+  let clamp_check = v(xdut.xea.clamp_on)
+  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1) & (hold_check < 0.4) & (clamp_check < 0.4)
     set op_ok = 1
     break
   end

@@ -45,7 +45,9 @@ repeat 3
   op
   let vref_check = v(xdut.vref)
   let vout_check = v(vout)
-  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1)
+  let hold_check = v(xdut.hold)
+  let clamp_check = v(xdut.xea.clamp_on)
+  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1) & (hold_check < 0.4) & (clamp_check < 0.4)
     set op_ok = 1
     break
   end
@@ -61,6 +63,9 @@ if $op_ok
 else
   echo "error: no valid operating point at the final supply"
 end
+
+* a retry may have left a larger gmin, which the power-on must not see
+option gmin=1e-12
 
 * a 200 ns step left the ss_cold and ff_hot cases 5 to 60 us off their
 * converged settling times, so the step is held to 20 ns

@@ -149,9 +149,19 @@ Pass array fully on when hold released
    its own bias diode, so the follower is enabled only once its bias flows
    (step bench at tt, which now starts with a power-on).
 
+Ideal load current drove VOUT negative
+   A current source as the load held its 1 mA or 10 mA whatever VOUT was,
+   so with the pass array off the operating point put VOUT at -1.58 V (trim
+   bench, code +1, tt, schematic), a state the core cannot reach because it
+   draws nothing without a supply. The load in every bench is now a
+   behavioural current set by a real-edged source and scaled by
+   tanh(VOUT / 0.1 V), which is the full current above about 0.3 V.
+
 Operating points in false states
-   The operating-point search of the whole regulator, and DC sweeps, landed
-   in false states in about one point in twenty: VREF of -716 V from
+   In the first runs of the load, line, loop, trim and mismatch benches at
+   tt through signoff (schematic), the operating-point search of the whole
+   regulator and its DC sweeps landed in false states in about one point in
+   twenty: VREF of -716 V from
    res_xhigh_po, a reference latched near VIN, VOUT at 0 or 0.6 V with a
    latch left set, or an ngspice error from the resistor model's power
    function, which voids the run. Nodesets on the reference, retries and a
