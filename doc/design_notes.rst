@@ -172,10 +172,12 @@ Operating points in false states
    once ended with VREF at 5.0 V and VOUT at VIN (trim bench at ff_hot), a
    state above the supply that only the resistor model allows, so those
    benches hold the step to 100 ns and check VREF and the clamp before any
-   figure is printed. The AC benches (loop, psrr) and the
-   startup bench's own operating point keep a checked operating point with
-   nodesets on the reference and the latches, retried with gmin stepping and
-   then a larger gmin, and print no figures when no working state is found.
+   figure is printed. The AC benches (loop, psrr) and the startup bench's
+   own operating point keep a checked operating point (VREF, VOUT, hold and
+   clamp_on in their working ranges) with nodesets on the reference and the
+   latches, retried with gmin stepping and then a larger gmin, and print no
+   figures when no working state is found. In the CI run every one of them
+   was accepted at the first try.
 
 Power-on at ss_cold settled late
    With the first cut, VOUT at ss_cold entered its 1% band only 113 to 132 us

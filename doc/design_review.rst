@@ -136,7 +136,8 @@ simulation.
        the release current) and a 5 pF capacitor to VIN that a falling VIN
        pushes away from the threshold.
      - ``line_step`` at every corner (``hold_peak_v``, row
-       ``hold_after_line_step``, at most 0.4 V); hold stays below 1 uV
+       ``hold_after_line_step``, at most 0.4 V); hold stays below 1 uV in the
+       CI run (schematic)
    * - C2
      - serious
      - The Rz-Cc clamp releases when fb first reaches 99% of the soft-start
