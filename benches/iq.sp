@@ -18,15 +18,15 @@ cout cap 0 {cout}
 
 .control
 set num_threads=1
-save v(vout) i(vsupply) v(xdut.vref) v(xdut.xea.clamp_on)
+save v(vout) i(vsupply) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 * a 2 us largest step let power-on land res_xhigh_po in a false state of
 * several volts at ff_hot, so the step is held to 100 ns
 tran 100n 500u 0 100n
 meas tran supply_current avg i(vsupply) from=400u to=500u
 meas tran vout_start avg v(vout) from=400u to=410u
 meas tran vout_end avg v(vout) from=490u to=500u
-meas tran vref_end avg v(xdut.vref) from=400u to=500u
-meas tran clamp_end avg v(xdut.xea.clamp_on) from=400u to=500u
+meas tran vref_end avg v(xdut.xcore.vref) from=400u to=500u
+meas tran clamp_end avg v(xdut.xcore.xpon.clamp_on) from=400u to=500u
 let iq = -1e6 * supply_current
 let drift_mv = 1000 * (vout_end - vout_start)
 if (vref_end > 1.1) & (vref_end < 1.35) & (clamp_end < 0.4) & (vout_end > 1.5)

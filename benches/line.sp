@@ -25,7 +25,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.vref) v(xdut.xea.clamp_on)
+save v(vout) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 * a 2 us largest step let power-on land res_xhigh_po in a false state of
 * several volts at ff_hot, so the step is held to 100 ns
 tran 100n 1600u 0 100n
@@ -37,9 +37,9 @@ meas tran vout_3 avg v(vout) from=980u to=1000u
 meas tran vout_4 avg v(vout) from=1280u to=1300u
 meas tran vout_5 avg v(vout) from=1580u to=1600u
 meas tran early_5 avg v(vout) from=1540u to=1560u
-meas tran vref_1 avg v(xdut.vref) from=380u to=400u
-meas tran vref_5 avg v(xdut.vref) from=1580u to=1600u
-meas tran clamp_1 avg v(xdut.xea.clamp_on) from=380u to=400u
+meas tran vref_1 avg v(xdut.xcore.vref) from=380u to=400u
+meas tran vref_5 avg v(xdut.xcore.vref) from=1580u to=1600u
+meas tran clamp_1 avg v(xdut.xcore.xpon.clamp_on) from=380u to=400u
 compose plateaus values $&vout_1 $&vout_2 $&vout_3 $&vout_4 $&vout_5
 let reg = 1000 * (vecmax(plateaus) - vecmin(plateaus)) / 0.6
 let reg_ref = 1000 * abs(vref_5 - vref_1) / 0.6

@@ -22,14 +22,14 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.hold) v(xdut.vref) v(xdut.xea.clamp_on)
+save v(vout) v(xdut.xcore.hold) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 * a 1 us largest step can land power-on in a false state, so it is held
 * to 100 ns
 tran 10n 520u 0 100n
-meas tran vref_before avg v(xdut.vref) from=380u to=400u
-meas tran clamp_before avg v(xdut.xea.clamp_on) from=380u to=400u
-meas tran hold_before max v(xdut.hold) from=380u to=400u
-meas tran hold_after max v(xdut.hold) from=400u to=520u
+meas tran vref_before avg v(xdut.xcore.vref) from=380u to=400u
+meas tran clamp_before avg v(xdut.xcore.xpon.clamp_on) from=380u to=400u
+meas tran hold_before max v(xdut.xcore.hold) from=380u to=400u
+meas tran hold_after max v(xdut.xcore.hold) from=400u to=520u
 meas tran vout_before avg v(vout) from=390u to=400u
 meas tran vout_low min v(vout) from=400u to=520u
 meas tran vout_high max v(vout) from=400u to=520u

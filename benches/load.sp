@@ -26,7 +26,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.ea) v(xdut.vref) v(xdut.xea.clamp_on)
+save v(vout) v(vin) v(xdut.xcore.ea) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 * a 2 us largest step let power-on land res_xhigh_po in a false state of
 * several volts at ff_hot, so the step is held to 100 ns
 tran 100n 1900u 0 100n
@@ -41,11 +41,11 @@ meas tran vout_4 avg v(vout) from=1580u to=1600u
 meas tran vout_5 avg v(vout) from=1880u to=1900u
 meas tran early_1 avg v(vout) from=640u to=660u
 meas tran early_5 avg v(vout) from=1840u to=1860u
-meas tran ea_0 avg v(xdut.ea) from=380u to=400u
-meas tran ea_5 avg v(xdut.ea) from=1880u to=1900u
+meas tran ea_0 avg v(xdut.xcore.ea) from=380u to=400u
+meas tran ea_5 avg v(xdut.xcore.ea) from=1880u to=1900u
 meas tran vin_0 avg v(vin) from=380u to=400u
-meas tran vref_0 avg v(xdut.vref) from=380u to=400u
-meas tran clamp_0 avg v(xdut.xea.clamp_on) from=380u to=400u
+meas tran vref_0 avg v(xdut.xcore.vref) from=380u to=400u
+meas tran clamp_0 avg v(xdut.xcore.xpon.clamp_on) from=380u to=400u
 compose loaded values $&vout_1 $&vout_2 $&vout_3 $&vout_4 $&vout_5
 let vout_low = vecmin(loaded)
 let vout_high = vecmax(loaded)

@@ -1,25 +1,16 @@
 bitreg regulator loop gain, broken at the pass gate
-.include $ROOT/spice/reference.spice
+.include $ROOT/spice/bitreg.spice
 .param esr=0.1 cout=100n iload=10m
 
 vsupply supply 0 {vdd}
 rsupply supply vin 0.1
 
-* bitreg with the pg net opened for injection, as in spice/bitreg.spice
-xref vin 0 vref ibias_ea ibias_buf hold reference
-xea vin 0 vref fb ea ibias_ea hold error_amp
-xbuf vin 0 ea pg_drive ibias_buf hold gate_buffer
-xpass vin pg_load vout pass_array
-xdiv vout 0 fb trim0 trim1 trim2 trim3 trim_divider
-cw_vref vref 0 20f
-cw_ea ea 0 15f
-cw_pg pg_load 0 300f
-cw_fb fb 0 30f
-cw_hold hold 0 40f
+* the regulator with its pass gate opened between follower and array
+xdut vin vout 0 trim0 trim1 trim2 trim3 pg_drive pg_load bitreg_core
 * res_xhigh_po can give a false operating point of hundreds of volts, so
 * every operating point starts from the working state
-.nodeset v(vref)=1.22 v(vout)=1.8 v(hold)=0 v(xea.clamp_on)=0
-+ v(xref.na)=0.7 v(xref.nb)=0.7 v(xref.xcore.e2)=0.64
+.nodeset v(xdut.vref)=1.22 v(vout)=1.8 v(xdut.hold)=0 v(xdut.xpon.clamp_on)=0
++ v(xdut.xref.na)=0.7 v(xdut.xref.nb)=0.7 v(xdut.xref.xcore.e2)=0.64
 
 * middlebrook injection: series voltage, then shunt current
 vinject pg_load pg_drive dc 0 ac 1
@@ -41,7 +32,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vout) v(pg_drive) v(pg_load) i(vinject) v(vref) v(hold) v(xea.clamp_on)
+save v(vout) v(pg_drive) v(pg_load) i(vinject) v(xdut.vref) v(xdut.hold) v(xdut.xpon.clamp_on)
 * res_xhigh_po and the latches can put the operating point in a false
 * state, so it is checked and retried from gmin stepping, then with a larger
 * gmin; a run that finds no working state prints no figures
@@ -57,10 +48,10 @@ repeat 3
     option gmin=1e-10
   end
   op
-  let vref_check = v(vref)
+  let vref_check = v(xdut.vref)
   let vout_check = v(vout)
-  let hold_check = v(hold)
-  let clamp_check = v(xea.clamp_on)
+  let hold_check = v(xdut.hold)
+  let clamp_check = v(xdut.xpon.clamp_on)
   if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1) & (hold_check < 0.4) & (clamp_check < 0.4)
     set op_ok = 1
     break

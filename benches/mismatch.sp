@@ -22,14 +22,14 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.vref) v(xdut.xea.clamp_on)
+save v(vout) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 * a 2 us largest step let power-on land res_xhigh_po in a false state of
 * several volts at ff_hot, so the step is held to 100 ns
 tran 100n 400u 0 100n
 meas tran vout_mid avg v(vout) from=340u to=350u
 meas tran vout_end avg v(vout) from=390u to=400u
-meas tran vref_end avg v(xdut.vref) from=390u to=400u
-meas tran clamp_end avg v(xdut.xea.clamp_on) from=390u to=400u
+meas tran vref_end avg v(xdut.xcore.vref) from=390u to=400u
+meas tran clamp_end avg v(xdut.xcore.xpon.clamp_on) from=390u to=400u
 let error_pct = 100 * (vout_end - 1.8) / 1.8
 let drift_mv = 1000 * (vout_end - vout_mid)
 if (vref_end > 1.1) & (vref_end < 1.35) & (clamp_end < 0.4) & (abs(drift_mv) < 0.5)

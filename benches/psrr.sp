@@ -7,8 +7,8 @@ rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
 * res_xhigh_po can give a false operating point of hundreds of volts, so
 * every operating point starts from the working state
-.nodeset v(xdut.vref)=1.22 v(vout)=1.8 v(xdut.hold)=0 v(xdut.xea.clamp_on)=0
-+ v(xdut.xref.na)=0.7 v(xdut.xref.nb)=0.7 v(xdut.xref.xcore.e2)=0.64
+.nodeset v(xdut.xcore.vref)=1.22 v(vout)=1.8 v(xdut.xcore.hold)=0 v(xdut.xcore.xpon.clamp_on)=0
++ v(xdut.xcore.xref.na)=0.7 v(xdut.xcore.xref.nb)=0.7 v(xdut.xcore.xref.xcore.e2)=0.64
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
@@ -24,7 +24,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.vref) v(xdut.hold) v(xdut.xea.clamp_on)
+save v(vout) v(vin) v(xdut.xcore.vref) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on)
 * res_xhigh_po and the latches can put the operating point in a false
 * state, so it is checked and retried from gmin stepping, then with a larger
 * gmin; a run that finds no working state prints no figures
@@ -40,10 +40,10 @@ repeat 3
     option gmin=1e-10
   end
   op
-  let vref_check = v(xdut.vref)
+  let vref_check = v(xdut.xcore.vref)
   let vout_check = v(vout)
-  let hold_check = v(xdut.hold)
-  let clamp_check = v(xdut.xea.clamp_on)
+  let hold_check = v(xdut.xcore.hold)
+  let clamp_check = v(xdut.xcore.xpon.clamp_on)
   if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1) & (hold_check < 0.4) & (clamp_check < 0.4)
     set op_ok = 1
     break

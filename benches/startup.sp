@@ -8,8 +8,8 @@ rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
 * res_xhigh_po can give a false operating point of hundreds of volts, so
 * every operating point starts from the working state
-.nodeset v(xdut.vref)=1.22 v(vout)=1.8 v(xdut.hold)=0 v(xdut.xea.clamp_on)=0
-+ v(xdut.xref.na)=0.7 v(xdut.xref.nb)=0.7 v(xdut.xref.xcore.e2)=0.64
+.nodeset v(xdut.xcore.vref)=1.22 v(vout)=1.8 v(xdut.xcore.hold)=0 v(xdut.xcore.xpon.clamp_on)=0
++ v(xdut.xcore.xref.na)=0.7 v(xdut.xcore.xref.nb)=0.7 v(xdut.xcore.xref.xcore.e2)=0.64
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
@@ -27,7 +27,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vout) v(xdut.xea.rc) v(xdut.hold) v(xdut.xea.clamp_on) v(xdut.ea) v(xdut.vref)
+save v(vout) v(xdut.xcore.rc) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on) v(xdut.xcore.ea) v(xdut.xcore.vref)
 * res_xhigh_po and the latches can put the operating point in a false
 * state, so it is checked and retried from gmin stepping, then with a larger
 * gmin; a run that finds no working state prints no figures
@@ -43,10 +43,10 @@ repeat 3
     option gmin=1e-10
   end
   op
-  let vref_check = v(xdut.vref)
+  let vref_check = v(xdut.xcore.vref)
   let vout_check = v(vout)
-  let hold_check = v(xdut.hold)
-  let clamp_check = v(xdut.xea.clamp_on)
+  let hold_check = v(xdut.xcore.hold)
+  let clamp_check = v(xdut.xcore.xpon.clamp_on)
   if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1) & (hold_check < 0.4) & (clamp_check < 0.4)
     set op_ok = 1
     break
@@ -54,10 +54,10 @@ repeat 3
 end
 echo "op_tries = $op_tries"
 let vout_final = v(vout)
-let rc_final = v(xdut.xea.rc)
+let rc_final = v(xdut.xcore.rc)
 echo "vout_op = $&vout_final"
 echo "rc_op = $&rc_final"
-let vref_final = v(xdut.vref)
+let vref_final = v(xdut.xcore.vref)
 if $op_ok
   print vout_final rc_final vref_final > startup_op.txt
 else
@@ -70,6 +70,6 @@ option gmin=1e-12
 * a 200 ns step left the ss_cold and ff_hot cases 5 to 60 us off their
 * converged settling times, so the step is held to 20 ns
 tran 10n 200u 0 20n
-wrdata startup.txt v(vout) v(xdut.xea.rc) v(xdut.hold) v(xdut.xea.clamp_on) v(xdut.ea) v(xdut.vref)
+wrdata startup.txt v(vout) v(xdut.xcore.rc) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on) v(xdut.xcore.ea) v(xdut.xcore.vref)
 .endc
 .end

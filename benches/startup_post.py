@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
-COLUMNS = ["v(vout)", "v(xdut.xea.rc)", "v(xdut.hold)", "v(xdut.xea.clamp_on)", "v(xdut.ea)", "v(xdut.vref)"]
+COLUMNS = ["v(vout)", "v(xdut.xcore.rc)", "v(xdut.xcore.hold)", "v(xdut.xcore.xpon.clamp_on)", "v(xdut.xcore.ea)", "v(xdut.xcore.vref)"]
 BAND = 0.01
 
 
@@ -46,14 +46,14 @@ def first_fall(time, value, level):
 def figures(time, data, operating_point):
     vout = data["v(vout)"]
     vout_final = operating_point["vout_final"]
-    hold = data["v(xdut.hold)"]
+    hold = data["v(xdut.xcore.hold)"]
     result = {
         "settle_us": 1e6 * waveform.settle_time(time, vout, vout_final, BAND * vout_final),
         "vout_peak": waveform.peak(vout),
         "vout_end": vout[-1],
         "vout_op": vout_final,
-        "rc_end_error_mv": 1000 * (data["v(xdut.xea.rc)"][-1] - operating_point["rc_final"]),
-        "clamp_on_end_v": data["v(xdut.xea.clamp_on)"][-1],
+        "rc_end_error_mv": 1000 * (data["v(xdut.xcore.rc)"][-1] - operating_point["rc_final"]),
+        "clamp_on_end_v": data["v(xdut.xcore.xpon.clamp_on)"][-1],
         "hold_end_v": hold[-1],
     }
     # hold is judged released below a quarter of its peak

@@ -30,14 +30,14 @@ rmark mark 0 1meg
 
 .control
 set num_threads=1
-save v(vout) v(xdut.vref) v(xdut.xea.clamp_on)
+save v(vout) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 * a 2 us largest step let power-on land res_xhigh_po in a false state of
 * several volts at ff_hot, so the step is held to 100 ns
 tran 20n 900u 0 100n
 meas tran vout_early avg v(vout) from=360u to=380u
 meas tran vout_settled avg v(vout) from=390u to=400u
-meas tran vref_settled avg v(xdut.vref) from=390u to=400u
-meas tran clamp_settled avg v(xdut.xea.clamp_on) from=390u to=400u
+meas tran vref_settled avg v(xdut.xcore.vref) from=390u to=400u
+meas tran clamp_settled avg v(xdut.xcore.xpon.clamp_on) from=390u to=400u
 meas tran vout_low min v(vout) from=400u to=430u
 meas tran vout_at_20us find v(vout) at=420u
 meas tran vout_at_100us find v(vout) at=500u

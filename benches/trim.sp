@@ -30,12 +30,12 @@ Rtrim3 drive3 TRIM3 1k
 
 .control
 set num_threads=1
-save v(VOUT) v(xdut.vref) v(xdut.xea.clamp_on)
+save v(VOUT) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 * a 2 us largest step let power-on land res_xhigh_po in a false state of
 * several volts at ff_hot, so the step is held to 100 ns
 tran 100n 4900u 0 100n
-meas tran vref_first avg v(xdut.vref) from=350u to=400u
-meas tran clamp_first avg v(xdut.xea.clamp_on) from=350u to=400u
+meas tran vref_first avg v(xdut.xcore.vref) from=350u to=400u
+meas tran clamp_first avg v(xdut.xcore.xpon.clamp_on) from=350u to=400u
 echo code vout vout_settled settled_at > trim_codes.txt
 
 * each plateau is read 30 to 50 us before its end, and again over its last

@@ -10,7 +10,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p3 lab=nb}
 C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1
 W=2.85
-L=385
+L='385*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=p7 sig_type=std_logic lab=vss}
 T {equal to R2, so I1 = I2} 30 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=R2
 W=2.85
-L=385
+L='385*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=p10 sig_type=std_logic lab=vss}
 T {0.54 V at 2 uA; same width as R3 so the ratio holds over process} 330 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 600 0 0 0 {name=R3A
 W=2.85
-L=79.4
+L='79.4*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 600 30 0 0 {name=p12 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 580 0 0 0 {name=p13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 900 0 0 0 {name=R3B
 W=2.85
-L=79.4
+L='79.4*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -51,8 +51,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CF1 model=cap_mim_m3_1 W=11.3
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=p44 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=p45 sig_type=std_logic lab=vref}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1400 0 0 0 {name=CF2 model=cap_mim_m3_2 W=11.3 L=11.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=p46 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=p47 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=p46 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=p47 sig_type=std_logic lab=nb}
 T {0.5 pF across R2, stacked: speeds the negative feedback path past the pnp capacitance on nb, +20 degrees of margin; bottom plates on vref} 1430 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 300 0 0 {name=Q2A
 model=pnp_05v5_W3p40L3p40

@@ -53,8 +53,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 250 0 0 {name=CC1 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 900 220 0 0 {name=p36 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 900 280 0 0 {name=p37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1100 250 0 0 {name=CC2 model=cap_mim_m3_2 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 220 0 0 {name=p38 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 1100 280 0 0 {name=p39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 220 0 0 {name=p38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 280 0 0 {name=p39 sig_type=std_logic lab=o1}
 T {1 pF in all, stacked; dominant pole, about 0.5 MHz crossover} 930 230 0 0 0.2 0.2 {}
 T {second stage and output} 0 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=M5 L=20 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -78,7 +78,7 @@ T {output stage, four units for the 4 uA core and the vref bias; L = 4 with M6 k
 T {bias from vref} 0 630 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 750 0 0 {name=RB
 W=0.35
-L=70
+L='70*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -164,8 +164,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CA1 model=cap_mim_m3_1 W=11.3
 C {devices/lab_pin.sym} 0 1470 0 0 {name=p103 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=p104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 200 1500 0 0 {name=CA2 model=cap_mim_m3_2 W=11.3 L=11.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=p105 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=p106 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=p105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=p106 sig_type=std_logic lab=oa}
 T {0.5 pF stacked, dominant pole of the local loop} 230 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1500 0 0 {name=M21 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=p107 sig_type=std_logic lab=ibias_buf}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 420 1500 0 1 {name=p110 sig_type=std_logic lab=vss}
 T {sinks 5 uA from the buffer's diode} 450 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 800 1500 0 0 {name=R4
 W=2.85
-L=340
+L='340*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}

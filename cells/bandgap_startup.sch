@@ -12,7 +12,7 @@ C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=hold}
 T {sense divider} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=RSA
 W=0.35
-L=214
+L='214*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=p8 sig_type=std_logic lab=vss}
 T {3.2 MOhm in all, sense near 3.2 V at the nominal 1 uA} 30 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=RSB
 W=0.35
-L=214
+L='214*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1620 250 0 1 {name=p31 sig_type=std_logic lab=vin}
 T {kick switch, off with its gate at vin once released} 1650 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 2000 250 0 0 {name=RK
 W=0.35
-L=200
+L='200*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -100,8 +100,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CH1 model=cap_mim_m3_1 W=35
 C {devices/lab_pin.sym} 1600 470 0 0 {name=p51 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1600 530 0 0 {name=p52 sig_type=std_logic lab=nh}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 500 0 0 {name=CH2 model=cap_mim_m3_2 W=35.7 L=35.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 470 0 0 {name=p53 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1800 530 0 0 {name=p54 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 1800 470 0 0 {name=p53 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 1800 530 0 0 {name=p54 sig_type=std_logic lab=vin}
 T {5 pF to vin: nh follows vin up during a ramp, a falling vin step pushes it further from the threshold, and the release waits a few us for the bias outputs} 1830 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 750 0 0 {name=M10 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 0 {name=p55 sig_type=std_logic lab=vin}

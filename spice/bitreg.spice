@@ -1,9 +1,16 @@
 * bitreg, 1.8 V core-supply regulator
 .include $ROOT/spice/reference.spice
+
 .subckt bitreg VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3
+xcore VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg pg bitreg_core     $ pass gate closed
+.ends
+
+* the loop bench opens the pass gate between the follower and the array
+.subckt bitreg_core VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg_drive pg
 xref VIN VSS vref ibias_ea ibias_buf hold reference                 $ bandgap, bias sinks, power-on hold
-xea VIN VSS vref fb ea ibias_ea hold error_amp                      $ ota with rz-cc network and soft start
-xbuf VIN VSS ea pg ibias_buf hold gate_buffer                       $ pmos follower driving the pass gate
+xea VIN VSS ss fb ea ibias_ea rc error_amp                          $ ota with rz-cc network
+xpon VIN VSS vref fb ss rc ibias_ea hold power_on                   $ soft start, replica preset, clamp
+xbuf VIN VSS ea pg_drive ibias_buf hold gate_buffer                 $ pmos follower driving the pass gate
 xpass VIN pg VOUT pass_array                                        $ 7,000 um of pass fingers
 xdiv VOUT VSS fb TRIM0 TRIM1 TRIM2 TRIM3 trim_divider               $ 16-tap feedback divider
 

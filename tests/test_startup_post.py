@@ -59,6 +59,6 @@ def test_dead_reference_operating_point_fails(tmp_path):
 def test_hold_that_never_falls_fails():
     time = [0.0, 1e-6, 2e-6]
     data = {name: [1.8, 1.8, 1.8] for name in startup_post.COLUMNS}
-    data["v(xdut.hold)"] = [0.0, 3.0, 3.3]
+    data["v(xdut.xcore.hold)"] = [0.0, 3.0, 3.3]
     with pytest.raises(waveform.MeasureError):
         startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.7})
