@@ -7,8 +7,8 @@ vsup vs 0 {vdd}
 vline vl vs dc 0 pwl(0 {-vdd} 10u {3.0-vdd} 100u {3.0-vdd} 300u {3.6-vdd} 340u {3.6-vdd})
 rsrc vl vin 0.1
 xcore vref na nb 0 bandgap_core
-xamp vin 0 na nb vamp iea ibuf sense bandgap_opamp
-xstart vin 0 sense vref hold bandgap_startup
+xamp vin 0 na nb vamp iea ibuf sense nb1 bandgap_opamp
+xstart vin 0 sense vref hold nb1 bandgap_startup
 vz vref vamp dc 0 ac 1
 iz 0 vref dc 0 ac 0
 

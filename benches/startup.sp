@@ -27,7 +27,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vout) v(xdut.xcore.rc) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on) v(xdut.xcore.ea) v(xdut.xcore.vref)
+save v(vout) v(xdut.xcore.rc) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on) v(xdut.xcore.ea) v(xdut.xcore.vref) v(xdut.xcore.xpon.trip)
 * res_xhigh_po and the latches can put the operating point in a false
 * state, so it is checked and retried from gmin stepping, then with a larger
 * gmin; a run that finds no working state prints no figures
@@ -70,6 +70,6 @@ option gmin=1e-12
 * a 200 ns step left the ss_cold and ff_hot cases 5 to 60 us off their
 * converged settling times, so the step is held to 20 ns
 tran 10n 200u 0 20n
-wrdata startup.txt v(vout) v(xdut.xcore.rc) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on) v(xdut.xcore.ea) v(xdut.xcore.vref)
+wrdata startup.txt v(vout) v(xdut.xcore.rc) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on) v(xdut.xcore.ea) v(xdut.xcore.vref) v(xdut.xcore.xpon.trip)
 .endc
 .end

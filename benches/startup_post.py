@@ -6,7 +6,15 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
-COLUMNS = ["v(vout)", "v(xdut.xcore.rc)", "v(xdut.xcore.hold)", "v(xdut.xcore.xpon.clamp_on)", "v(xdut.xcore.ea)", "v(xdut.xcore.vref)"]
+COLUMNS = [
+    "v(vout)",
+    "v(xdut.xcore.rc)",
+    "v(xdut.xcore.hold)",
+    "v(xdut.xcore.xpon.clamp_on)",
+    "v(xdut.xcore.ea)",
+    "v(xdut.xcore.vref)",
+    "v(xdut.xcore.xpon.trip)",
+]
 BAND = 0.01
 
 
@@ -61,6 +69,17 @@ def figures(time, data, operating_point):
     if release is None:
         raise waveform.MeasureError("hold never released")
     result["hold_release_us"] = 1e6 * release
+
+    # the clamp is released by the comparator when its trip output is already
+    # high as clamp_on falls, else by the timer
+    clamp = data["v(xdut.xcore.xpon.clamp_on)"]
+    clamp_release = first_fall(time, clamp, 0.25 * max(clamp))
+    if clamp_release is None:
+        raise waveform.MeasureError("clamp never released")
+    index = time.index(clamp_release)
+    trip = data["v(xdut.xcore.xpon.trip)"]
+    result["clamp_release_us"] = 1e6 * clamp_release
+    result["clamp_by_comparator"] = 1 if trip[index] > 0.5 * max(trip) else 0
     return result
 
 

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=sense}
 C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=kick}
 C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=hold}
+C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=bias_kick}
 T {sense divider} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=RSA
 W=0.35
@@ -127,3 +128,19 @@ C {devices/lab_pin.sym} 1220 780 0 0 {name=p68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=p69 sig_type=std_logic lab=nhb}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=p70 sig_type=std_logic lab=vss}
 T {output driver} 1250 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 250 0 0 {name=M5B L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 220 0 0 {name=p90 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2420 280 0 0 {name=p91 sig_type=std_logic lab=nkr2}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=p92 sig_type=std_logic lab=nkb}
+C {devices/lab_pin.sym} 2420 250 0 1 {name=p93 sig_type=std_logic lab=vin}
+T {bias kick switch, with M5} 2450 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2800 250 0 0 {name=RK2
+W=0.35
+L='200*xhigh'
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2800 220 0 0 {name=p94 sig_type=std_logic lab=nkr2}
+C {devices/lab_pin.sym} 2800 280 0 0 {name=p95 sig_type=std_logic lab=bias_kick}
+C {devices/lab_pin.sym} 2780 250 0 0 {name=p96 sig_type=std_logic lab=vss}
+T {about 1.5 uA into the op-amp's bias diode while kicking: at -40 C the vref-derived bias has no headroom at the kick level of vref, and the op-amp sat unbiased for 17 us} 2830 230 0 0 0.2 0.2 {}

@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=p119 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 820 0 0 1 {name=p120 sig_type=std_logic lab=vss}
 T {load diode, long for matching} 760 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=M6
-W=8
-L=8
+W=10
+L=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=p121 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=p122 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 0 0 0 {name=p123 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=p124 sig_type=std_logic lab=vss}
-T {load diode, L = 8 like the output sink M8 that it mirrors} 960 50 0 0 0.2 0.2 {}
+T {load diode, 5 um fingers at L = 6 like the output sink M8 that it mirrors} 960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=M7
 W=12
 L=4
@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=p127 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=p128 sig_type=std_logic lab=vss}
 T {three fingers of M5: 3 uA to the source mirror} 1160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=M8
-W=12
-L=8
+W=15
+L=6
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=p129 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=p130 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=p131 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=p132 sig_type=std_logic lab=vss}
-T {output sink, 3 uA, L = 8 for gain and swing without cascode} 1360 50 0 0 0.2 0.2 {}
+T {output sink, 3 uA, no cascode for swing; 5 um fingers at L = 6 give the kit's highest output resistance at ss_cold} 1360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=M9
 W=16
 L=2

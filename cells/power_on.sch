@@ -14,7 +14,7 @@ C {devices/iopin.sym} -300 -160 0 0 {name=p7 lab=ibias}
 C {devices/iopin.sym} -300 -140 0 0 {name=p8 lab=hold}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=R2
 W=0.35
-L=792
+L=634
 model=res_high_po
 spiceprefix=X
 mult=1}

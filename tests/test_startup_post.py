@@ -30,6 +30,8 @@ def test_known_power_on():
     assert figures["hold_release_us"] == pytest.approx(12.0)
     assert figures["rc_end_error_mv"] == pytest.approx(10.0)
     assert figures["clamp_on_end_v"] == pytest.approx(0.0)
+    assert figures["clamp_release_us"] == pytest.approx(40.0)
+    assert figures["clamp_by_comparator"] == 1
 
 
 def test_garbled_waveform_fails():
@@ -62,3 +64,33 @@ def test_hold_that_never_falls_fails():
     data["v(xdut.xcore.hold)"] = [0.0, 3.0, 3.3]
     with pytest.raises(waveform.MeasureError):
         startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.7})
+
+
+def clamp_case(trip_at_release):
+    time = [0.0, 10e-6, 20e-6, 30e-6, 40e-6]
+    data = {name: [1.8] * 5 for name in startup_post.COLUMNS}
+    data["v(xdut.xcore.hold)"] = [3.0, 3.0, 0.0, 0.0, 0.0]
+    data["v(xdut.xcore.xpon.clamp_on)"] = [3.0, 3.0, 3.0, 0.0, 0.0]
+    data["v(xdut.xcore.xpon.trip)"] = [0.0, 0.0, 0.0, trip_at_release, 3.0]
+    return time, data
+
+
+def test_clamp_released_by_comparator():
+    time, data = clamp_case(3.0)
+    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
+    assert result["clamp_release_us"] == pytest.approx(30.0)
+    assert result["clamp_by_comparator"] == 1
+
+
+def test_clamp_released_by_timer():
+    time, data = clamp_case(0.0)
+    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
+    assert result["clamp_release_us"] == pytest.approx(30.0)
+    assert result["clamp_by_comparator"] == 0
+
+
+def test_clamp_that_never_falls_fails():
+    time, data = clamp_case(3.0)
+    data["v(xdut.xcore.xpon.clamp_on)"] = [3.0] * 5
+    with pytest.raises(waveform.MeasureError):
+        startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
