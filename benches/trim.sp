@@ -36,7 +36,8 @@ save v(VOUT) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 tran 100n 4900u 0 100n
 meas tran vref_first avg v(xdut.xcore.vref) from=350u to=400u
 meas tran clamp_first avg v(xdut.xcore.xpon.clamp_on) from=350u to=400u
-echo code vout vout_settled settled_at > trim_codes.txt
+echo code vout vout_settled run_end > trim_codes.txt
+let run_end = time[length(time) - 1]
 
 * each plateau is read 30 to 50 us before its end, and again over its last
 * 10 us to show any drift left
@@ -46,14 +47,13 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let mean_from = plateau_end - 50e-6
   let mean_to = plateau_end - 30e-6
   let settled_from = plateau_end - 10e-6
-  let held = 300e-6 + 100e-6 * ($step = 0)
   meas tran vout_mean avg v(VOUT) from=$&mean_from to=$&mean_to
   meas tran vout_end avg v(VOUT) from=$&settled_from to=$&plateau_end
   set vout = "$&vout_mean"
   if (vref_first < 1.1) | (vref_first > 1.35) | (clamp_first > 0.4)
     set vout = "no_working_state"
   end
-  echo $&code $vout $&vout_end $&held >> trim_codes.txt
+  echo $&code $vout $&vout_end $&run_end >> trim_codes.txt
 end
 .endc
 .end

@@ -10,34 +10,39 @@ from waveform import MeasureError, fail, signoff_dir  # noqa: E402
 CODES = list(range(-8, 8))
 RESULTS = "trim_codes.txt"
 
-# a settled point moves less than a tenth of a step over the whole check transient
+# a settled point moves less than a tenth of a step over the last 50 us of its plateau
 SETTLE_LIMIT = 1e-3
-SETTLE_TIME = 10e-6
+
+# the deck holds the first code 400 us for power-on, then each code 300 us
+FIRST_END = 400e-6
+HELD = 300e-6
 
 
 def read_codes(path):
-    """Return VOUT for codes -8 to +7 from lines of code, VOUT, settled VOUT and its time."""
+    """Return VOUT for codes -8 to +7 from lines of code, VOUT, settled VOUT and the run's end time."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if not lines or lines[0] != ["code", "vout", "vout_settled", "settled_at"]:
+    if not lines or lines[0] != ["code", "vout", "vout_settled", "run_end"]:
         raise MeasureError(f"{path}: missing header")
     vout = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != 4:
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected 4")
         try:
-            code, value, settled, settled_at = (float(field) for field in fields)
+            code, value, settled, run_end = (float(field) for field in fields)
         except ValueError:
             raise MeasureError(f"{path}:{number}: unparsed line") from None
-        if not all(math.isfinite(x) for x in (code, value, settled, settled_at)):
+        if not all(math.isfinite(x) for x in (code, value, settled, run_end)):
             raise MeasureError(f"{path}:{number}: value not finite")
         expected = CODES[len(vout)] if len(vout) < len(CODES) else None
         if code != expected:
             raise MeasureError(f"{path}:{number}: code {fields[0]}, expected {expected}")
-        if settled_at < SETTLE_TIME * (1 - 1e-6):
-            raise MeasureError(f"{path}:{number}: check transient of code {expected} ends at {settled_at:.3g} s")
+        # a transient that stopped early leaves the later measures at their old values
+        plateau_end = FIRST_END + HELD * len(vout)
+        if run_end < plateau_end * (1 - 1e-6):
+            raise MeasureError(f"{path}:{number}: the run ends at {run_end:.4g} s, before code {expected} ends at {plateau_end:.4g} s")
         if abs(settled - value) > SETTLE_LIMIT:
             raise MeasureError(f"{path}:{number}: code {expected} moves {settled - value:.3g} V after its operating point")
         vout.append(value)

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # writes trim_divider.sch beside this script: tclsh cells/trim_divider.tcl
 
-# loop target and trim law
-set vref 1.228
+# loop target and trim law; vref is the level that the loop holds at fb at tt
+# (1.7944 V at VOUT with a 1.228 V ratio, step bench, schematic)
+set vref 1.2242
 set vnominal 1.800
 set step 0.0062
 set codes {-8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7}
