@@ -1,5 +1,5 @@
 gate_buffer follower pole into the pass array's gate at 10 mA
-.param vdd=3.3 ea_level=1.5
+.param vdd=3.3
 
 vsupply vin 0 {vdd}
 xdut vin 0 ea pg ibias hold gate_buffer
@@ -11,7 +11,7 @@ lbond vout pad 1n
 vout pad 0 1.8
 
 * ea through the rz of the error amplifier, ideal 5 uA bias sink, hold low
-vea easrc 0 dc {ea_level} ac 1
+vea easrc 0 dc 1.5 ac 1
 rea easrc ea 300k
 ibias ibias 0 5u
 rhold hold 0 10k
@@ -38,7 +38,7 @@ if (pass_ma > 9.9) & (pass_ma < 10.1) & (sf_vsg > 0.4) & (sink_v < 0.3)
   set op_ok = 1
 end
 
-* ea to pg response, taken at the ea pin
+* ea to pg response, taken at the ea pin so that the source resistance drops out
 ac dec 50 100 1g
 let gain_db = db(v(pg) / v(ea))
 let gain_low = gain_db[0]

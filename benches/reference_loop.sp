@@ -1,19 +1,18 @@
 reference op-amp loop, broken at vref by double injection
 .param vdd=3.3
 
-* the cells are wired as in spice/reference.spice, with the probe between the output stage and the core
+.include $ROOT/spice/reference.spice
+
 * vline is 0 V for the operating point and the ac runs, and ramps vin for the line run
 vsup vs 0 {vdd}
 vline vl vs dc 0 pwl(0 {-vdd} 10u {3.0-vdd} 100u {3.0-vdd} 300u {3.6-vdd} 340u {3.6-vdd})
 rsrc vl vin 0.1
-xcore vref na nb 0 bandgap_core
-xamp vin 0 na nb vamp iea ibuf sense nb1 bandgap_opamp
-xstart vin 0 sense vref hold nb1 bandgap_startup
+xref vin 0 vref iea ibuf hold vamp oa oa reference
 vz vref vamp dc 0 ac 1
 iz 0 vref dc 0 ac 0
 
 * starting guess for the operating point, away from the false states of the poly resistors
-.nodeset v(vref)=1.22 v(na)=0.7 v(nb)=0.7 v(xcore.e2)=0.65
+.nodeset v(vref)=1.22 v(xref.na)=0.7 v(xref.nb)=0.7 v(xref.xcore.e2)=0.65
 
 * loads: soft-start RC of the error amplifier, consumers' diodes
 rss vref ss 2meg

@@ -5,7 +5,7 @@ reference start-up on a 10 us vin ramp
 * the dc value gives the operating point at the final supply, the ramp drives the transient
 vsup vs 0 dc {vdd} pwl(0 0 10u {vdd})
 rsrc vs vin 0.1
-xref vin 0 vref iea ibuf hold reference
+xref vin 0 vref iea ibuf hold vref oa oa reference
 
 * starting guess for the final operating point, away from the false states of the poly resistors
 .nodeset v(vref)=1.22 v(xref.na)=0.7 v(xref.nb)=0.7 v(xref.xcore.e2)=0.65

@@ -13,6 +13,8 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=ibias_ea}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=ibias_buf}
 C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=sense}
 C {devices/iopin.sym} -400 -140 0 0 {name=p900 lab=nb1}
+C {devices/iopin.sym} -400 -120 0 0 {name=p901 lab=oa}
+C {devices/iopin.sym} -400 -100 0 0 {name=p902 lab=oagate}
 T {first stage} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=p9 sig_type=std_logic lab=tail}
@@ -171,7 +173,7 @@ T {0.5 pF stacked, dominant pole of the local loop} 230 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1500 0 0 {name=M21 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=p107 sig_type=std_logic lab=ibias_buf}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=p108 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=p109 sig_type=std_logic lab=oa}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=p109 sig_type=std_logic lab=oagate}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=p110 sig_type=std_logic lab=vss}
 T {sinks 5 uA from the buffer's diode} 450 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 800 1500 0 0 {name=R4

@@ -47,6 +47,10 @@ proc error_amp_paint {layer x1 y1 x2 y2} {
 proc error_amp_device {name model x y args} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+    error_amp_center $name $x $y
+}
+
+proc error_amp_center {name x y} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set dx [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]
@@ -244,60 +248,33 @@ proc draw_error_amp {} {
     set rc_x [lindex $ends 1]
     error_amp_via $rc_x $ea_y m1 m4
 
-    # cc: both halves as arrays on one pitch, the lower one spaced out to the
-    # pitch of the upper one, whose unit is w + 3.49 by l + 0.8 um
+    # cc: both halves as arrays on one pitch; each unit has its end contact on
+    # its right, so the upper half is turned a quarter so that the two end
+    # contacts never meet; the generator's unit is w + 0.66 + 2 * end_spacing
+    # by l + 0.4 (lower half) or l + 0.8 (upper half)
     set rows [expr {int(ceil(double($cc_units) / $cc_columns))}]
-    set pitch_x [expr {$cc_w + 3.49 + 2.0}]
-    set pitch_y [expr {$cc_l + 0.8 + 1.2}]
-    set cc_x [expr {$rc_x + 6.0 + $cc_columns * $pitch_x / 2.0}]
+    set pitch_x [expr {$cc_w + 0.66 + 2 * 1.2}]
+    set pitch_y [expr {$cc_l + 1.49 + 2 * 2.0}]
+    set cc_x [expr {$rc_x + 4.0 + $cc_columns * $pitch_x / 2.0}]
     set cc_y [expr {[dict get $buses upper vin] - 6.0 - $rows * $pitch_y / 2.0}]
-    error_amp_device C1 cap_mim_m3_1 [expr {$cc_x + 0.73}] $cc_y w $cc_w l $cc_l \
-        nx $cc_columns ny $rows end_spacing [expr {$pitch_x - $cc_w - 1.86}] \
-        cap_spacing [expr {$pitch_y - $cc_l - 0.4}] bconnect 0 tconnect 1
-    error_amp_device C2 cap_mim_m3_2 [expr {$cc_x + 1.345}] $cc_y w $cc_w l $cc_l \
-        nx $cc_columns ny $rows bconnect 0 tconnect 1
-    set first_x [expr {$cc_x - ($cc_columns - 1) * $pitch_x / 2.0}]
-    set last_x [expr {$cc_x + ($cc_columns - 1) * $pitch_x / 2.0}]
-    set left [expr {$first_x - $cc_w / 2.0 - 1.0}]
-    set right [expr {$last_x + $cc_w / 2.0 + 1.0}]
-    set low [expr {$cc_y - ($rows - 1) * $pitch_y / 2.0 - $cc_l / 2.0 - 1.0}]
-    set high [expr {$cc_y + ($rows - 1) * $pitch_y / 2.0 + $cc_l / 2.0 + 1.0}]
-
-    # metal 3 plates joined in the column gaps and along the top, metal 4
-    # across the array on the level of rz's ends, metal 5 along the top
-    for {set i 0} {$i < $cc_columns} {incr i} {
-        set cx [expr {$first_x + $i * $pitch_x}]
-        if {$i < $cc_columns - 1} {
-            error_amp_paint m3 [expr {$cx + $cc_w / 2.0 + 1.5}] $low \
-                [expr {$cx + $pitch_x - $cc_w / 2.0 - 0.05}] [expr {$high + 1.0}]
-        }
-        error_amp_paint m5 [expr {$cx - 2.0}] [expr {$high - 3.0}] [expr {$cx + 2.0}] [expr {$high + 4.0}]
-    }
-    error_amp_paint m3 [expr {$left - 3.0}] [expr {$high + 0.2}] [expr {$right - 1.0}] [expr {$high + 1.0}]
-    error_amp_hline m4 $ea_y $rc_x $last_x 0.3
-    error_amp_paint m5 [expr {$left - 3.0}] [expr {$high + 2.0}] [expr {$right - 1.0}] [expr {$high + 4.0}]
-    set vx [expr {$left - 2.0}]
-    set vy [expr {$high + 3.0}]
-    error_amp_paint m4 [expr {$vx - 1.0}] [expr {$vy - 1.0}] [expr {$vx + 1.0}] [expr {$vy + 1.0}]
-    error_amp_paint via4 [expr {$vx - 0.8}] [expr {$vy - 0.8}] [expr {$vx + 0.8}] [expr {$vy + 0.8}]
-    error_amp_paint m3 [expr {$vx - 1.0}] [expr {$vy - 1.0}] [expr {$vx + 1.0}] [expr {$high + 1.0}]
-    error_amp_paint via3 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$vx + 0.3}] [expr {$vy + 0.3}]
-    error_amp_paint m3 [expr {$vx - 0.2}] [dict get $buses upper vin] [expr {$vx + 0.2}] $vy
-    lappend error_amp_bus_x([dict get $buses upper vin]) $vx
-
+    error_amp_device C1 cap_mim_m3_1 [expr {$cc_x + 0.0}] $cc_y w $cc_w l $cc_l \
+        nx $cc_columns ny $rows cap_spacing [expr {$pitch_y - $cc_l - 0.4}] bconnect 1 tconnect 1
+    error_amp_device C2 cap_mim_m3_2 $cc_x [expr {$cc_y + 0.0}] w $cc_w l $cc_l \
+        nx $rows ny $cc_columns cap_spacing [expr {$pitch_x - $cc_l - 0.8}] bconnect 1 tconnect 1
+    select cell C2
+    rotate 90
+    error_amp_center C2 $cc_x $cc_y
     # buses span their drops
     foreach y [array names error_amp_bus_x] {
         error_amp_hline m3 $y [tcl::mathfunc::min {*}$error_amp_bus_x($y)] \
             [tcl::mathfunc::max {*}$error_amp_bus_x($y)]
     }
 
-    # ports on the buses
-    error_amp_label ss m3 0.5 [dict get $buses top ss]
-    error_amp_label fb m3 0.5 [dict get $buses top fb]
-    error_amp_label vin m3 0.5 [dict get $buses upper vin]
-    error_amp_label vss m3 0.5 [dict get $buses bottom vss]
-    error_amp_label ibias m2 [dict get $trunk ibias] [dict get $buses top ibias]
-    error_amp_label ea m2 [dict get $trunk ea] [dict get $buses bottom ea]
+    # ports on the buses, at their left ends
+    foreach {name channel} {ss top fb top vin upper ibias top vss bottom ea bottom} {
+        set y [dict get $buses $channel $name]
+        error_amp_label $name m3 [expr {[tcl::mathfunc::min {*}$error_amp_bus_x($y)] - 0.17}] $y
+    }
     error_amp_label rc m4 [expr {$rc_x + 1.0}] $ea_y
 }
 

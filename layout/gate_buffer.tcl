@@ -1,8 +1,10 @@
-# device sizes from cells/gate_buffer.sch, w per finger
+# device sizes as in the schematic, w per finger
 set mirror_w 5
 set mirror_l 2
 set follower_w 10
 set follower_nf 7
+set pullup_w 10
+set pullup_nf 2
 set switch_w 10
 set switch_nf 2
 set inverter_p_w 2
@@ -72,6 +74,15 @@ proc gate_buffer_gate_via {x bar y} {
     gate_buffer_paint metal2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
 }
 
+# vias from the shared strips of a row of fingers: even strips to one track, odd to the other
+proc gate_buffer_row_vias {strips even odd} {
+    set k 0
+    foreach x $strips {
+        gate_buffer_via1 $x {*}[lindex [list $even $odd] [expr {$k % 2}]]
+        incr k
+    }
+}
+
 # metal1 bar over the top or bottom gate contacts of a row of fingers
 proc gate_buffer_gate_bar {strips y} {
     gate_buffer_paint metal1 [expr {[lindex $strips 0] + 0.145}] [expr {$y - 0.115}] \
@@ -95,7 +106,7 @@ proc gate_buffer_label {name layer x1 y1 x2 y2 {port 0}} {
 }
 
 proc draw_gate_buffer {} {
-    global mirror_w mirror_l follower_w follower_nf switch_w switch_nf
+    global mirror_w mirror_l follower_w follower_nf pullup_w pullup_nf switch_w switch_nf
     global inverter_p_w inverter_n_w short_l mirror_order
 
     # placement: the mirror row with M6 on the vin well, the follower in its own
@@ -103,7 +114,7 @@ proc draw_gate_buffer {} {
     set nf [llength $mirror_order]
     lassign [gate_buffer_ring $mirror_w $mirror_l $nf 0 0.32] mirror_rx mirror_ry
     lassign [gate_buffer_ring $follower_w $short_l $follower_nf 1 0.32] follower_rx follower_ry
-    lassign [gate_buffer_ring $switch_w $short_l $switch_nf 1 0.32] pullup_rx pullup_ry
+    lassign [gate_buffer_ring $pullup_w $short_l $pullup_nf 1 0.32] pullup_rx pullup_ry
     lassign [gate_buffer_ring $switch_w $short_l $switch_nf 1 0.275] switch_rx switch_ry
     lassign [gate_buffer_ring $inverter_p_w $short_l 1 1 0.32] invp_rx invp_ry
     lassign [gate_buffer_ring $inverter_n_w $short_l 1 1 0.275] invn_rx invn_ry
@@ -123,7 +134,7 @@ proc draw_gate_buffer {} {
         doverlap 0 viagl 100 viagr 100
     gate_buffer_device follower pfet_g5v0d10v5 0 $row_y w $follower_w l $short_l nf $follower_nf \
         viagl 100 viagr 100
-    gate_buffer_device pullup pfet_g5v0d10v5 $pullup_x $row_y w $switch_w l $short_l nf $switch_nf \
+    gate_buffer_device pullup pfet_g5v0d10v5 $pullup_x $row_y w $pullup_w l $short_l nf $pullup_nf \
         viagl 100 viagr 100
     gate_buffer_device switch nfet_g5v0d10v5 $switch_x $row_y w $switch_w l $short_l nf $switch_nf \
         viagl 100 viagr 100
@@ -205,21 +216,13 @@ proc draw_gate_buffer {} {
 
     # M3: odd strips on pg, even on sink, ring on pg, gate on ea
     set follower_strips [gate_buffer_strips 0 $short_l $follower_nf 1]
-    set k 0
-    foreach x $follower_strips {
-        if {$k % 2} {
-            gate_buffer_via1 $x {*}$row_pg
-        } else {
-            gate_buffer_via1 $x {*}$row_sink
-        }
-        incr k
-    }
+    gate_buffer_row_vias $follower_strips $row_sink $row_pg
     gate_buffer_via1 [expr {-$follower_rx}] {*}$row_pg
     gate_buffer_via1 $follower_rx {*}$row_pg
     set follower_gate [expr {$row_y + $hf + 0.32}]
     gate_buffer_gate_bar $follower_strips $follower_gate
     set ea [list [expr {$follower_gate + 0.4}] [expr {$follower_gate + 2.2}]]
-    foreach k {1 3 5} {
+    for {set k 1} {$k < $follower_nf - 1} {incr k 2} {
         set x [expr {([lindex $follower_strips $k] + [lindex $follower_strips [expr {$k + 1}]]) / 2.0}]
         gate_buffer_gate_via $x $follower_gate [lindex $ea 0]
     }
@@ -227,28 +230,29 @@ proc draw_gate_buffer {} {
         [expr {[lindex $follower_strips end] - 0.1}] [lindex $ea 1]
 
     # M5: drains on pg, source and ring on vin, gate on run from below
-    lassign [gate_buffer_strips $pullup_x $short_l $switch_nf 1] pullup_d1 pullup_s pullup_d2
-    gate_buffer_via1 $pullup_d1 {*}$row_pg
-    gate_buffer_via1 $pullup_d2 {*}$row_pg
-    foreach x [list [expr {$pullup_x - $pullup_rx}] $pullup_s [expr {$pullup_x + $pullup_rx}]] {
-        gate_buffer_via1 $x {*}$row_sink
-    }
+    # the vin piece shares the height of the sink track
+    set pullup_strips [gate_buffer_strips $pullup_x $short_l $pullup_nf 1]
+    gate_buffer_row_vias $pullup_strips $row_pg $row_sink
+    gate_buffer_via1 [expr {$pullup_x - $pullup_rx}] {*}$row_sink
+    gate_buffer_via1 [expr {$pullup_x + $pullup_rx}] {*}$row_sink
     gate_buffer_paint metal2 [expr {$pullup_x - $pullup_rx - 0.2}] [lindex $row_sink 0] \
         [expr {$pullup_x + $pullup_rx + 0.2}] [lindex $row_sink 1]
-    set pullup_gate [expr {$row_y - $hf - 0.32}]
-    gate_buffer_gate_bar [list $pullup_d1 $pullup_d2] $pullup_gate
-    gate_buffer_gate_via $pullup_s $pullup_gate [lindex $row_run 0]
+    set pullup_gate [expr {$row_y - $pullup_w / 2.0 - 0.32}]
+    gate_buffer_gate_bar $pullup_strips $pullup_gate
+    foreach x [lrange $pullup_strips 1 end-1] {
+        gate_buffer_gate_via $x $pullup_gate [lindex $row_run 0]
+    }
 
     # M4: drains on sink, source and ring on vss, gate on run from below
-    lassign [gate_buffer_strips $switch_x $short_l $switch_nf 1] switch_d1 switch_s switch_d2
-    gate_buffer_via1 $switch_d1 {*}$row_sink
-    gate_buffer_via1 $switch_d2 {*}$row_sink
-    foreach x [list [expr {$switch_x - $switch_rx}] $switch_s [expr {$switch_x + $switch_rx}]] {
-        gate_buffer_via1 $x {*}$row_vss
+    set switch_strips [gate_buffer_strips $switch_x $short_l $switch_nf 1]
+    gate_buffer_row_vias $switch_strips $row_sink $row_vss
+    gate_buffer_via1 [expr {$switch_x - $switch_rx}] {*}$row_vss
+    gate_buffer_via1 [expr {$switch_x + $switch_rx}] {*}$row_vss
+    set switch_gate [expr {$row_y - $switch_w / 2.0 - 0.275}]
+    gate_buffer_gate_bar $switch_strips $switch_gate
+    foreach x [lrange $switch_strips 1 end-1] {
+        gate_buffer_gate_via $x $switch_gate [lindex $row_run 0]
     }
-    set switch_gate [expr {$row_y - $hf - 0.275}]
-    gate_buffer_gate_bar [list $switch_d1 $switch_d2] $switch_gate
-    gate_buffer_gate_via $switch_s $switch_gate [lindex $row_run 0]
 
     # M7: drain on run, source to its ring on vss, gate on hold
     lassign [gate_buffer_strips $invn_x $short_l 1 1] invn_drain invn_source
@@ -267,10 +271,10 @@ proc draw_gate_buffer {} {
     set right_edge [expr {$invp_x + $invp_rx + 1.9}]
     gate_buffer_paint metal2 $left [lindex $row_pg 0] [expr {$follower_rx + 0.2}] [lindex $row_pg 1]
     gate_buffer_paint metal2 [expr {[lindex $follower_strips 0] - 0.2}] [lindex $row_sink 0] \
-        [expr {$switch_d2 + 0.2}] [lindex $row_sink 1]
+        [expr {[lindex $switch_strips end] + 0.2}] [lindex $row_sink 1]
     gate_buffer_paint metal2 [expr {$switch_x - $switch_rx - 0.2}] [lindex $row_vss 0] \
         [expr {$invn_x - $invn_rx + 0.2}] [lindex $row_vss 1]
-    gate_buffer_paint metal2 [expr {$pullup_s - 0.16}] [lindex $row_run 0] [expr {$right_edge - 1.0}] [lindex $row_run 1]
+    gate_buffer_paint metal2 [expr {[lindex $pullup_strips 1] - 0.16}] [lindex $row_run 0] [expr {$right_edge - 1.0}] [lindex $row_run 1]
 
     # run up the right side to M6, hold from M7 to M6
     set strap_x [expr {$right_edge - 1.6}]
@@ -287,7 +291,7 @@ proc draw_gate_buffer {} {
     set pg_strap [expr {-$follower_rx - 2.6}]
     gate_buffer_strap $pg_strap [expr {$pg_strap + 1.0}] $pg $row_pg
     gate_buffer_strap [expr {$pg_strap + 1.5}] [expr {$pg_strap + 2.5}] $pg $row_pg
-    gate_buffer_strap [expr {$pullup_s - 0.5}] [expr {$pullup_s + 0.5}] $vin $row_sink
+    gate_buffer_strap [expr {$pullup_x - 0.5}] [expr {$pullup_x + 0.5}] $vin $row_sink
 
     # ports in the schematic's order, and the inner nets named for probing
     gate_buffer_label vin metal2 $left [lindex $vin 0] [expr {$left + 0.4}] [lindex $vin 1] 1
@@ -297,11 +301,14 @@ proc draw_gate_buffer {} {
     gate_buffer_label pg metal2 $left [lindex $row_pg 0] [expr {$left + 0.4}] [lindex $row_pg 1] 4
     gate_buffer_label ibias metal2 $left [lindex $ibias 0] [expr {$left + 0.4}] [lindex $ibias 1] 5
     gate_buffer_label hold metal2 [expr {$right_edge - 0.4}] [expr {$hold_y - 0.4}] $right_edge $hold_y 6
-    gate_buffer_label sink metal2 [expr {$switch_d1 - 0.1}] [lindex $row_sink 0] [expr {$switch_d1 + 0.1}] [lindex $row_sink 1]
+    set x [lindex $switch_strips 0]
+    gate_buffer_label sink metal2 [expr {$x - 0.1}] [lindex $row_sink 0] [expr {$x + 0.1}] [lindex $row_sink 1]
     gate_buffer_label run metal2 [expr {$right_edge - 1.4}] [lindex $row_run 0] [expr {$right_edge - 1.0}] [lindex $row_run 1]
     gate_buffer_label runsup metal2 [expr {$invp_source - 0.1}] [lindex $runsup 0] [expr {$invp_source + 0.1}] [lindex $runsup 1]
 }
 
+# an error in the drawing must not leave the last GDS behind
+file delete -force build/layout/gate_buffer.gds
 units microns
 snap internal
 cellname create gate_buffer

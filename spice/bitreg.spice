@@ -7,7 +7,7 @@ xcore VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg pg bitreg_core     $ pass gate clo
 
 * the loop bench opens the pass gate between the follower and the array
 .subckt bitreg_core VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg_drive pg
-xref VIN VSS vref ibias_ea ibias_buf hold reference                 $ bandgap, bias sinks, power-on hold
+xref VIN VSS vref ibias_ea ibias_buf hold vref bias_gate bias_gate reference  $ bandgap, bias sinks, power-on hold
 xea VIN VSS ss fb ea ibias_ea rc error_amp                          $ ota with rz-cc network
 xpon VIN VSS vref fb ss rc ibias_ea hold power_on                   $ soft start, replica preset, clamp
 xbuf VIN VSS ea pg_drive ibias_buf hold gate_buffer                 $ pmos follower driving the pass gate
