@@ -20,7 +20,7 @@ xdbuf ibuf ibuf vin vin sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5.8 as=5.8
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vref) v(hold)
+save v(vref) v(hold) v(xref.na) v(xref.nb)
 op
 let vref_op = v(vref)
 print vref_op
@@ -28,6 +28,6 @@ set vref_op = "$&vref_op"
 
 tran 20n 100u
 let vref_final = $vref_op*unitvec(length(time))
-wrdata reference_start.txt v(vref) v(hold) vref_final
+wrdata reference_start.txt v(vref) v(hold) vref_final v(xref.na) v(xref.nb)
 .endc
 .end

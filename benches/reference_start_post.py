@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from waveform import MeasureError, fail, read_wrdata, settle_time, signoff_dir
 
-COLUMNS = ("v(vref)", "v(hold)", "vref_final")
+COLUMNS = ("v(vref)", "v(hold)", "vref_final", "v(xref.na)", "v(xref.nb)")
 BAND = 0.01
 
 
@@ -34,11 +34,19 @@ def measure(path):
         raise MeasureError(f"operating point vref = {final:.6g} V is not a bandgap level")
     settle = settle_time(time, data["v(vref)"], final, BAND * final, start=0.0)
     release = hold_release(time, data["v(hold)"])
+
+    # R1 = R2, so the core current goes as 2 vref - na - nb; read at the first
+    # sample after the release and against the end of the run
+    core = [2 * vref - na - nb for vref, na, nb in zip(data["v(vref)"], data["v(xref.na)"], data["v(xref.nb)"])]
+    if core[-1] <= 0:
+        raise MeasureError("no core current at the end of the run")
+    after = next(index for index, moment in enumerate(time) if moment >= release)
     return {
         "settle_us": settle * 1e6,
         "hold_release_us": release * 1e6,
         "vref_final_v": final,
         "vref_end_v": data["v(vref)"][-1],
+        "core_at_release_pct": 100 * core[after] / core[-1],
     }
 
 

@@ -22,6 +22,8 @@ def test_clean_ramp():
     assert figures["settle_us"] == pytest.approx(11.9, abs=0.01)
     assert figures["hold_release_us"] == pytest.approx(8.1, abs=0.01)
     assert figures["vref_final_v"] == pytest.approx(1.2)
+    # first sample after the release: vref 0.744 V against 1.2 V, na and nb at half of vref
+    assert figures["core_at_release_pct"] == pytest.approx(62.0, abs=0.01)
 
 
 def test_last_excursion_below():
