@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlist layout sim unit signoff test clean
+.PHONY: all netlist layout sim unit signoff test clean mismatch-groups crossings
 all: netlist layout
 
 netlist: $(NETLISTS)
@@ -45,3 +45,34 @@ test: netlist unit signoff
 
 clean:
 	rm -rf build
+
+# untrimmed spread with one group's mismatch at a time, on the schematic; the
+# groups are the plan's spread budget: bandgap op-amp (with its start-up),
+# core resistors and pnp, error amplifier (with its power-on parts), divider
+GROUPS := opamp:bandgap_opamp,bandgap_startup core:bandgap_core ea:error_amp,power_on divider:trim_divider
+mismatch-groups: netlist
+	@for entry in $(GROUPS); do \
+		group=$${entry%%:*}; keep=$${entry#*:}; \
+		rm -rf build/mismatch/$$group; mkdir -p build/mismatch/$$group; \
+		for cell in $(CELLS); do \
+			case ",$$keep," in \
+			*,$$cell,*) cp build/netlist/$$cell.spice build/mismatch/$$group/ ;; \
+			*) sed -E 's/\bmult=[0-9.]+\b/mult=1e12/' build/netlist/$$cell.spice > build/mismatch/$$group/$$cell.spice ;; \
+			esac; \
+		done; \
+		signoff sim studies/mismatch_groups.toml mismatch --corner tt --samples 30 -D group=$$group \
+			--out build/signoff/mismatch_$$group | grep -E '^row|^Not' | sed "s/^/$$group: /"; \
+	done
+
+# crossings of the specification's ranges, on the schematic; the load and
+# line rows run at each corner's own temperature, with that temperature's xhigh
+CROSSINGS := ss_hot_high,ff_cold_low,ff_hot_low,ff_passive_high,ss_passive_low
+crossings: netlist
+	signoff sim studies/crossings.toml reference_start reference_loop bias_loop step startup loop trim \
+		--corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim studies/crossings.toml load line --at temp=85 \
+		--corner ss_hot_high,ff_hot_low,ff_passive_high,tt_hot,ss_cold_at_85 --out build/signoff/crossings_85
+	signoff sim studies/crossings.toml load line --at temp=-40 \
+		--corner ff_cold_low,ss_passive_low,tt_cold,ff_hot_at_m40 --out build/signoff/crossings_m40
+	signoff sim studies/crossings.toml load line --at temp=27 \
+		--corner ss_cold_at_27,ff_hot_at_27 --out build/signoff/crossings_27

@@ -41,11 +41,13 @@ set offset_op = "$&offset_mv"
 set room_op = "$&source_room_v"
 echo "operating point: pass $ipass_op mA, ea $ea_op V, fb - ss $offset_op mV"
 
-* 1 mHz is far below the pole of the output resistance with Cc
+* 1 mHz is far below the pole of the output resistance with Cc; a failed
+* ac leaves the operating point as the current plot, which has no frequency
 ac lin 1 1m 1m
+let read_hz = real(frequency)
 let gain = abs(v(ea) / (v(fb) - v(ss)))
 let gain_value = db(gain)
-if ($ipass_op > 9.9) & ($ipass_op < 10.1) & ($ea_op > 0.1) & ($room_op > 0.2) & (abs($offset_op) < 20) & (gain > 1)
+if (read_hz > 0.5m) & (read_hz < 2m) & ($ipass_op > 9.9) & ($ipass_op < 10.1) & ($ea_op > 0.1) & ($room_op > 0.2) & (abs($offset_op) < 20) & (gain > 1)
   echo "gain_db = $&gain_value"
 else
   echo "error: the amplifier is not at its 10 mA operating point"

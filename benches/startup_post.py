@@ -43,10 +43,10 @@ def read_operating_point(path):
     return values
 
 
-def first_fall(time, value, level):
-    """Time at which value first falls below level, or None."""
+def first_fall(time, value, level, after=0.0):
+    """Time at which value first falls below level at or after a given time, or None."""
     for index in range(1, len(value)):
-        if value[index - 1] >= level > value[index]:
+        if time[index] >= after and value[index - 1] >= level > value[index]:
             return time[index]
     return None
 
@@ -71,9 +71,10 @@ def figures(time, data, operating_point):
     result["hold_release_us"] = 1e6 * release
 
     # the clamp is released by the comparator when its trip output is already
-    # high as clamp_on falls, else by the timer
+    # high as clamp_on falls, else by the timer; the latch can flip while VIN
+    # is still too low for hold to set it, so only a fall after hold counts
     clamp = data["v(xdut.xcore.xpon.clamp_on)"]
-    clamp_release = first_fall(time, clamp, 0.25 * max(clamp))
+    clamp_release = first_fall(time, clamp, 0.25 * max(clamp), after=release)
     if clamp_release is None:
         raise waveform.MeasureError("clamp never released")
     index = time.index(clamp_release)

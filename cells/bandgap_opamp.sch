@@ -15,6 +15,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=sense}
 C {devices/iopin.sym} -400 -140 0 0 {name=p900 lab=nb1}
 C {devices/iopin.sym} -400 -120 0 0 {name=p901 lab=oa}
 C {devices/iopin.sym} -400 -100 0 0 {name=p902 lab=oagate}
+C {devices/iopin.sym} -400 -80 0 0 {name=p903 lab=g}
 T {first stage} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=p9 sig_type=std_logic lab=tail}

@@ -10,27 +10,30 @@ C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=sense}
 C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=kick}
 C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=hold}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=bias_kick}
+C {devices/iopin.sym} -400 -180 0 0 {name=p907 lab=na}
+C {devices/iopin.sym} -400 -160 0 0 {name=p908 lab=nb}
+C {devices/iopin.sym} -400 -140 0 0 {name=p909 lab=g}
 T {sense divider} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=RSA
 W=0.35
-L='214*xhigh'
+L='50*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=p6 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 0 30 0 0 {name=p7 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p8 sig_type=std_logic lab=vss}
-T {3.2 MOhm in all, sense near 3.2 V at the nominal 1 uA} 30 -20 0 0 0.2 0.2 {}
+T {2.2 MOhm in all at tt: sense near 2.55 V at the nominal 1.2 uA, so the copy keeps 0.6 V or more across it at every corner} 30 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=RSB
 W=0.35
-L='214*xhigh'
+L='250*xhigh'
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=p9 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 300 30 0 0 {name=p10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=p11 sig_type=std_logic lab=vss}
-T {tap at half, so the hold threshold is twice the kick and hysteresis thresholds} 330 -20 0 0 0.2 0.2 {}
+T {tap at five sixths: the release floor sits at 36 to 62% of the nominal current over the corners, and hold returns only about 20% below it} 330 -20 0 0 0.2 0.2 {}
 T {kick} 0 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 250 0 0 {name=M1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=p12 sig_type=std_logic lab=vin}
@@ -81,10 +84,10 @@ C {devices/lab_pin.sym} 20 500 0 1 {name=p38 sig_type=std_logic lab=vin}
 T {weak pull-up, sets the re-assert delay with CH} 50 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 500 0 0 {name=M7 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 0 {name=p39 sig_type=std_logic lab=nh}
-C {devices/lab_pin.sym} 420 530 0 0 {name=p40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 530 0 0 {name=p40 sig_type=std_logic lab=nbal}
 C {devices/lab_pin.sym} 380 500 0 0 {name=p41 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 420 500 0 1 {name=p42 sig_type=std_logic lab=vss}
-T {release comparator, on the tap} 450 480 0 0 0.2 0.2 {}
+T {release floor, on the tap} 450 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=M8 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=p43 sig_type=std_logic lab=nh}
 C {devices/lab_pin.sym} 820 530 0 0 {name=p44 sig_type=std_logic lab=nx}
@@ -144,3 +147,52 @@ C {devices/lab_pin.sym} 2800 220 0 0 {name=p94 sig_type=std_logic lab=nkr2}
 C {devices/lab_pin.sym} 2800 280 0 0 {name=p95 sig_type=std_logic lab=bias_kick}
 C {devices/lab_pin.sym} 2780 250 0 0 {name=p96 sig_type=std_logic lab=vss}
 T {about 1.5 uA into the op-amp's bias diode while kicking: at -40 C the vref-derived bias has no headroom at the kick level of vref, and the op-amp sat unbiased for 17 us} 2830 230 0 0 0.2 0.2 {}
+T {hold release on settling} 0 1130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1250 0 0 {name=M14 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1220 0 0 {name=p700 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 20 1280 0 0 {name=p701 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=p702 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=p703 sig_type=std_logic lab=vin}
+T {balance comparator tail, a quarter of the sense copy} 50 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1250 0 0 {name=M15 L=10 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1220 0 0 {name=p704 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 420 1280 0 0 {name=p705 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 380 1250 0 0 {name=p706 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 420 1250 0 1 {name=p707 sig_type=std_logic lab=vin}
+T {input on na, 14 against 12 um: balanced reads up to na - nb of about 5 mV, 10% under the nominal core current, so zero against zero needs the floor too} 450 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1250 0 0 {name=M16 L=10 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1220 0 0 {name=p708 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 820 1280 0 0 {name=p709 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 780 1250 0 0 {name=p710 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 820 1250 0 1 {name=p711 sig_type=std_logic lab=vin}
+T {input on nb, long for a small offset against the op-amp's own} 850 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1250 0 0 {name=M17 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1220 0 0 {name=p712 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 1220 1280 0 0 {name=p713 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 1250 0 0 {name=p714 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 1220 1250 0 1 {name=p715 sig_type=std_logic lab=vss}
+T {load diode} 1250 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1250 0 0 {name=M18 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1220 0 0 {name=p716 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 1620 1280 0 0 {name=p717 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1250 0 0 {name=p718 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 1620 1250 0 1 {name=p719 sig_type=std_logic lab=vss}
+T {load mirror: cb falls once na is within the offset of nb} 1650 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1250 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1220 0 0 {name=p720 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2020 1280 0 0 {name=p721 sig_type=std_logic lab=bal}
+C {devices/lab_pin.sym} 1980 1250 0 0 {name=p722 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 2020 1250 0 1 {name=p723 sig_type=std_logic lab=vin}
+T {inverter} 2050 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1250 0 0 {name=M20 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1220 0 0 {name=p724 sig_type=std_logic lab=bal}
+C {devices/lab_pin.sym} 2420 1280 0 0 {name=p725 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 1250 0 0 {name=p726 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 2420 1250 0 1 {name=p727 sig_type=std_logic lab=vss}
+T {inverter} 2450 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1250 0 0 {name=M21 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1220 0 0 {name=p728 sig_type=std_logic lab=nbal}
+C {devices/lab_pin.sym} 2820 1280 0 0 {name=p729 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2780 1250 0 0 {name=p730 sig_type=std_logic lab=bal}
+C {devices/lab_pin.sym} 2820 1250 0 1 {name=p731 sig_type=std_logic lab=vss}
+T {release needs the floor and the balance together} 2850 1230 0 0 0.2 0.2 {}

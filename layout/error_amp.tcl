@@ -62,7 +62,7 @@ proc error_amp_center {name x y} {
 
 # via stacks with their metal pads, from layer bottom to layer top
 proc error_amp_via {x y from to} {
-    set pads {m1 0.19 m2 0.19 m3 0.2 m4 0.2}
+    set pads {m1 0.19 m2 0.19 m3 0.25 m4 0.25}
     set cuts {via1 0.13 via2 0.14 via3 0.16}
     set layers {m1 m2 m3 m4}
     for {set i [lsearch $layers $from]} {$i < [lsearch $layers $to]} {incr i} {
@@ -81,7 +81,7 @@ proc error_amp_vline {layer x y1 y2 {half 0.15}} {
         [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-proc error_amp_hline {layer y x1 x2 {half 0.2}} {
+proc error_amp_hline {layer y x1 x2 {half 0.25}} {
     error_amp_paint $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
@@ -95,11 +95,17 @@ proc error_amp_drop {x y bus} {
     lappend error_amp_bus_x($bus) $x
 }
 
-# a row of single-finger units whose guard rings overlap, centred on (x, y);
+# pmos units share their ring bars; nmos rings stand 0.3 um apart so that the
+# tip implants of neighbours keep 0.7 um (hvntm.2)
+proc error_amp_pitch {model l} {
+    expr {$l + ([string match p* $model] ? 1.63 : 2.22)}
+}
+
+# a row of single-finger units with their guard rings, centred on (x, y);
 # pmos gate pads sit 0.32 um above the diffusion, nmos 0.275 um
 proc error_amp_row {model w l order x y gate_buses drain_buses rail} {
     global error_amp_pins error_amp_units
-    set pitch [expr {$l + 1.63}]
+    set pitch [error_amp_pitch $model $l]
     set n [llength $order]
     set pad [expr {$w / 2.0 + ([string match p* $model] ? 0.32 : 0.275)}]
     set x0 [expr {$x - ($n - 1) * $pitch / 2.0}]
@@ -126,7 +132,6 @@ proc error_amp_row {model w l order x y gate_buses drain_buses rail} {
     # body through the left ring bar
     set ring [expr {$x0 - $l / 2.0 - 0.815}]
     error_amp_drop $ring $low [dict get $drain_buses $rail]
-    return [list [expr {$x0 - $pitch / 2.0}] [expr {$x0 + ($n - 0.5) * $pitch}]]
 }
 
 # a multi-finger device with shared diffusion, gate bar over its top pads;
@@ -139,13 +144,12 @@ proc error_amp_fingers {name w l nf x y gate_bus source_bus drain_bus body_bus} 
     set low [expr {$y - $w / 2.0 + 0.3}]
     set first [expr {$x - $nf * $pitch / 2.0}]
     error_amp_hline m1 $pad [expr {$first + 0.145}] [expr {$first + $nf * $pitch - 0.145}] 0.115
-    error_amp_drop $x $pad $gate_bus
+    error_amp_drop [expr {$first + $pitch / 2.0}] $pad $gate_bus
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$first + $k * $pitch}]
         error_amp_drop $sx $low [expr {$k % 2 ? $drain_bus : $source_bus}]
     }
     error_amp_drop [expr {$first - 0.67}] $low $body_bus
-    return [list [expr {$first - 0.815}] [expr {$first + $nf * $pitch + 0.815}]]
 }
 
 proc error_amp_label {name layer x y} {
@@ -161,14 +165,16 @@ proc draw_error_amp {} {
     global bias_order input_order source_order load_order sink_order
     global error_amp_bus_x
 
-    # channels of metal3 buses, 1 um apart: above row 1, between the rows, below row 3
+    # metal3 buses as wide as their via pads, 1 um apart, in four channels:
+    # above row 1, between the rows and below row 3
     set row1 0.0
     set row2 -20.0
     set row3 -36.0
     set top {ibias ss fb pa}
     set upper {vin ibias tail da db pa pc dc}
-    set lower {pa dc pc ea da db}
-    set bottom {vss da dc db ea}
+    # ea keeps an empty track to its neighbours and a short run to rz
+    set lower {ea - pa dc pc da db}
+    set bottom {vss da dc db - ea}
     foreach {channel nets start} [list top $top 9.0 upper $upper -8.0 lower $lower -26.5 bottom $bottom -42.0] {
         set k 0
         foreach net $nets {
@@ -179,13 +185,13 @@ proc draw_error_amp {} {
 
     # row 1: bias mirror, input pair, source mirror, all on one vin well
     set x 0.0
-    set spans {}
     foreach {order w l} [list $bias_order $bias_w $bias_l $input_order $input_w $input_l \
             $source_order $source_w $source_l] {
-        set width [expr {[llength $order] * ($l + 1.63)}]
-        lappend spans [error_amp_row pfet $w $l $order [expr {$x + $width / 2.0}] $row1 \
-            [dict get $buses top] [dict get $buses upper] vin]
-        set x [expr {$x + $width + 1.0}]
+        set width [expr {[llength $order] * [error_amp_pitch pfet $l]}]
+        error_amp_row pfet $w $l $order [expr {$x + $width / 2.0}] $row1 \
+            [dict get $buses top] [dict get $buses upper] vin
+        # taps 0.3 um apart, so that the wells and thick-oxide areas merge
+        set x [expr {$x + $width + 0.59}]
     }
     set right $x
 
@@ -195,16 +201,15 @@ proc draw_error_amp {} {
     error_amp_fingers M10 $cascode_w $cascode_l $cascode_diode_nf [expr {2.0 + $half}] $row2 \
         [dict get $buses upper dc] [dict get $buses lower pa] [dict get $buses lower dc] \
         [dict get $buses lower pa]
-    set x [expr {2.0 + 2 * $half + 3.0}]
     set half [expr {$cascode_nf * $pitch / 2.0 + 0.815}]
-    error_amp_fingers M12 $cascode_w $cascode_l $cascode_nf [expr {$x + $half}] $row2 \
+    error_amp_fingers M12 $cascode_w $cascode_l $cascode_nf [expr {$right - $half}] $row2 \
         [dict get $buses upper dc] [dict get $buses lower pc] [dict get $buses lower ea] \
         [dict get $buses lower pc]
 
     # row 3: nmos mirrors, each diode interdigitated with its copy
     set x 0.0
     foreach {order w l} [list $load_order $load_w $load_l $sink_order $sink_w $sink_l] {
-        set width [expr {[llength $order] * ($l + 1.63)}]
+        set width [expr {[llength $order] * [error_amp_pitch nfet $l]}]
         error_amp_row nfet $w $l $order [expr {$x + $width / 2.0}] $row3 \
             [dict get $buses lower] [dict get $buses bottom] vss
         set x [expr {$x + $width + 1.0}]
@@ -213,8 +218,12 @@ proc draw_error_amp {} {
 
     # trunks on metal2 right of the rows join a net's buses across channels
     set trunk_x [expr {$right + 1.0}]
-    set trunks {ibias pa pc dc da db ea}
+    set trunks {ibias pa pc dc da db - ea}
     foreach net $trunks {
+        if {$net eq "-"} {
+            set trunk_x [expr {$trunk_x + 1.0}]
+            continue
+        }
         set ys {}
         foreach channel {top upper lower bottom} {
             if {[dict exists $buses $channel $net]} {
@@ -248,22 +257,57 @@ proc draw_error_amp {} {
     set rc_x [lindex $ends 1]
     error_amp_via $rc_x $ea_y m1 m4
 
-    # cc: both halves as arrays on one pitch; each unit has its end contact on
-    # its right, so the upper half is turned a quarter so that the two end
-    # contacts never meet; the generator's unit is w + 0.66 + 2 * end_spacing
-    # by l + 0.4 (lower half) or l + 0.8 (upper half)
+    # cc: both halves as arrays on one pitch, square units assumed. Each unit
+    # has its end contact on its right, so the upper half is turned a quarter
+    # and the two end contacts never meet. The lower half's end contact (vin on
+    # metal 4) stands 1.6 um off to keep 1.34 um from the upper cap (cap2m.11).
+    # The generator's unit is w + 0.66 (lower) or w + 1.49 (upper) plus twice
+    # its end spacing long and l + 0.4 or l + 0.8 wide, with the cap 0.13 plus
+    # half the end spacing off its middle
+    set lower_end 1.6
     set rows [expr {int(ceil(double($cc_units) / $cc_columns))}]
-    set pitch_x [expr {$cc_w + 0.66 + 2 * 1.2}]
+    set pitch_x [expr {$cc_w + 0.66 + 2 * $lower_end}]
     set pitch_y [expr {$cc_l + 1.49 + 2 * 2.0}]
     set cc_x [expr {$rc_x + 4.0 + $cc_columns * $pitch_x / 2.0}]
     set cc_y [expr {[dict get $buses upper vin] - 6.0 - $rows * $pitch_y / 2.0}]
-    error_amp_device C1 cap_mim_m3_1 [expr {$cc_x + 0.0}] $cc_y w $cc_w l $cc_l \
-        nx $cc_columns ny $rows cap_spacing [expr {$pitch_y - $cc_l - 0.4}] bconnect 1 tconnect 1
-    error_amp_device C2 cap_mim_m3_2 $cc_x [expr {$cc_y + 0.0}] w $cc_w l $cc_l \
+    error_amp_device C1 cap_mim_m3_1 [expr {$cc_x + 0.13 + $lower_end / 2.0}] $cc_y w $cc_w l $cc_l \
+        nx $cc_columns ny $rows end_spacing $lower_end cap_spacing [expr {$pitch_y - $cc_l - 0.4}] \
+        bconnect 1 tconnect 1
+    error_amp_device C2 cap_mim_m3_2 $cc_x $cc_y w $cc_w l $cc_l \
         nx $rows ny $cc_columns cap_spacing [expr {$pitch_x - $cc_l - 0.8}] bconnect 1 tconnect 1
     select cell C2
     rotate 90
-    error_amp_center C2 $cc_x $cc_y
+    error_amp_center C2 $cc_x [expr {$cc_y - 1.4}]
+
+    # the lower plates (vin) join along the top on metal 3; the upper plates
+    # (vin) join on metal 5 at the left, then down to metal 3; rc enters the
+    # first column on metal 4 at the middle of a row
+    set first_x [expr {$cc_x - ($cc_columns - 1) * $pitch_x / 2.0}]
+    set first_y [expr {$cc_y - ($rows - 1) * $pitch_y / 2.0}]
+    set last_x [expr {$first_x + ($cc_columns - 1) * $pitch_x}]
+    set high [expr {$first_y + ($rows - 1) * $pitch_y + $cc_l / 2.0}]
+    error_amp_paint m3 [expr {$first_x - $cc_w / 2.0 - 6.0}] [expr {$high - 0.5}] \
+        [expr {$last_x + $cc_w / 2.0}] [expr {$high + 1.0}]
+    set vx [expr {$first_x - $cc_w / 2.0 - 5.0}]
+    set vy [expr {$high + 0.25}]
+    error_amp_paint m5 [expr {$vx - 1.0}] [expr {$first_y - 1.0}] [expr {$vx + 1.0}] [expr {$vy + 1.0}]
+    for {set j 0} {$j < $rows} {incr j} {
+        set y [expr {$first_y + $j * $pitch_y}]
+        error_amp_paint m5 $vx [expr {$y - 1.0}] [expr {$first_x - $cc_w / 2.0 + 2.0}] [expr {$y + 1.0}]
+    }
+    error_amp_paint m4 [expr {$vx - 1.0}] [expr {$vy - 1.0}] [expr {$vx + 1.0}] [expr {$vy + 1.0}]
+    error_amp_paint via4 [expr {$vx - 0.8}] [expr {$vy - 0.8}] [expr {$vx + 0.8}] [expr {$vy + 0.8}]
+    error_amp_paint via3 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$vx + 0.3}] [expr {$vy + 0.3}]
+    error_amp_paint m3 [expr {$vx - 0.2}] [dict get $buses upper vin] [expr {$vx + 0.2}] $vy
+    lappend error_amp_bus_x([dict get $buses upper vin]) $vx
+
+    set row [expr {max(0, min($rows - 1, round(($ea_y - $first_y) / $pitch_y)))}]
+    set ry [expr {$first_y + $row * $pitch_y}]
+    set jog [expr {$first_x - $cc_w / 2.0 - 3.0}]
+    error_amp_hline m4 $ea_y $rc_x $jog 0.3
+    error_amp_vline m4 $jog $ea_y $ry 0.3
+    error_amp_hline m4 $ry $jog [expr {$first_x - $cc_w / 2.0 + 1.0}] 0.3
+
     # buses span their drops
     foreach y [array names error_amp_bus_x] {
         error_amp_hline m3 $y [tcl::mathfunc::min {*}$error_amp_bus_x($y)] \
@@ -275,7 +319,7 @@ proc draw_error_amp {} {
         set y [dict get $buses $channel $name]
         error_amp_label $name m3 [expr {[tcl::mathfunc::min {*}$error_amp_bus_x($y)] - 0.17}] $y
     }
-    error_amp_label rc m4 [expr {$rc_x + 1.0}] $ea_y
+    error_amp_label rc m4 [expr {$rc_x + 0.5}] $ea_y
 }
 
 cellname rename (UNNAMED) error_amp

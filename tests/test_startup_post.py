@@ -94,3 +94,15 @@ def test_clamp_that_never_falls_fails():
     data["v(xdut.xcore.xpon.clamp_on)"] = [3.0] * 5
     with pytest.raises(waveform.MeasureError):
         startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
+
+
+def test_clamp_glitch_before_hold_is_ignored():
+    time = [0.0, 5e-6, 10e-6, 20e-6, 30e-6, 40e-6]
+    data = {name: [1.8] * 6 for name in startup_post.COLUMNS}
+    data["v(xdut.xcore.hold)"] = [1.0, 3.0, 3.0, 0.0, 0.0, 0.0]
+    data["v(xdut.xcore.xpon.clamp_on)"] = [1.0, 0.0, 3.0, 3.0, 0.0, 0.0]
+    data["v(xdut.xcore.xpon.trip)"] = [0.0, 0.0, 0.0, 0.0, 3.0, 3.0]
+    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
+    assert result["hold_release_us"] == pytest.approx(20.0)
+    assert result["clamp_release_us"] == pytest.approx(30.0)
+    assert result["clamp_by_comparator"] == 1
