@@ -6,11 +6,13 @@ vsupply supply 0 {vdd}
 rsupply supply vin 0.1
 
 * the regulator with its pass gate opened between follower and array
-xdut vin vout 0 trim0 trim1 trim2 trim3 pg_drive pg_load bitreg_core
+xdut vin vout 0 trim0 trim1 trim2 trim3 pg_drive pg_load bitreg_open
 * res_xhigh_po can give a false operating point of hundreds of volts, so
 * every operating point starts from the working state
-.nodeset v(xdut.vref)=1.22 v(vout)=1.8 v(xdut.hold)=0 v(xdut.xpon.clamp_on)=0
-+ v(xdut.xref.na)=0.7 v(xdut.xref.nb)=0.7 v(xdut.xref.xcore.e2)=0.64
+* the kick resistors end on switches that are off, so their far ends float too
+.nodeset v(xdut.xcore.vref)=1.22 v(vout)=1.8 v(xdut.xcore.hold)=0 v(xdut.xcore.xpon.clamp_on)=0
++ v(xdut.xcore.xref.na)=0.7 v(xdut.xcore.xref.nb)=0.7 v(xdut.xcore.xref.xcore.e2)=0.64
++ v(xdut.xcore.xref.xstart.nkr)=1.22 v(xdut.xcore.xref.xstart.nkr2)=0.75
 
 * middlebrook injection: series voltage, then shunt current
 vinject pg_load pg_drive dc 0 ac 1
@@ -28,36 +30,13 @@ cout cap 0 {cout}
 vset setting 0 dc {iload}
 bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
+.include $ROOT/benches/op_check.inc
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vout) v(pg_drive) v(pg_load) i(vinject) v(xdut.vref) v(xdut.hold) v(xdut.xpon.clamp_on)
-* res_xhigh_po and the latches can put the operating point in a false
-* state, so it is checked and retried from gmin stepping, then with a larger
-* gmin; a run that finds no working state prints no figures
-set op_tries = 0
-set op_ok = 0
-repeat 3
-  let tries = $op_tries + 1
-  set op_tries = "$&tries"
-  if $op_tries = 2
-    option noopiter
-  end
-  if $op_tries = 3
-    option gmin=1e-10
-  end
-  op
-  let vref_check = v(xdut.vref)
-  let vout_check = v(vout)
-  let hold_check = v(xdut.hold)
-  let clamp_check = v(xdut.xpon.clamp_on)
-  if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1) & (hold_check < 0.4) & (clamp_check < 0.4)
-    set op_ok = 1
-    break
-  end
-end
-echo "op_tries = $op_tries"
+save v(vout) v(pg_drive) v(pg_load) i(vinject) v(xdut.xcore.vref) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on)
 let pg_op = v(pg_load)
 let vout_op = v(vout)
 echo "vout_op = $&vout_op"

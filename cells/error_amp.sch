@@ -241,14 +241,14 @@ C {devices/lab_pin.sym} 2220 0 0 1 {name=p148 sig_type=std_logic lab=pc}
 T {output cascode, a quarter of M10} 2160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R1
 W=0.35
-L=275
+L=235
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=p149 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 0 430 0 0 {name=p150 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p151 sig_type=std_logic lab=vss}
-T {Rz, 0.27 MOhm in res_high_po, which keeps its temperature coefficient: A_mid near 20 and the ea pole above 7.5 MHz} -40 450 0 0 0.2 0.2 {}
+T {Rz, 0.235 MOhm in res_high_po, which keeps its temperature coefficient: 0.27 MOhm left 49 degrees at 10 mA and 100 nF with the extracted ota wiring} -40 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=99 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=p152 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} 200 430 0 0 {name=p153 sig_type=std_logic lab=vin}

@@ -14,7 +14,7 @@ set load_l 4
 set sink_w 5
 set sink_l 6
 set rz_w 0.35
-set rz_l 275
+set rz_l 235
 set rz_segments 10
 set cc_w 25
 set cc_l 25

@@ -5,7 +5,12 @@
 xcore VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg pg bitreg_core     $ pass gate closed
 .ends
 
-* the loop bench opens the pass gate between the follower and the array
+* the regulator with its pass gate opened between the follower and the array,
+* for the loop bench
+.subckt bitreg_open VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg_drive pg
+xcore VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg_drive pg bitreg_core
+.ends
+
 .subckt bitreg_core VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg_drive pg
 xref VIN VSS vref ibias_ea ibias_buf hold vref bias_gate bias_gate reference  $ bandgap, bias sinks, power-on hold
 xea VIN VSS ss fb ea ibias_ea rc error_amp                          $ ota with rz-cc network
@@ -14,10 +19,11 @@ xbuf VIN VSS ea pg_drive ibias_buf hold gate_buffer                 $ pmos follo
 xpass VIN pg VOUT pass_array                                        $ 7,000 um of pass fingers
 xdiv VOUT VSS fb TRIM0 TRIM1 TRIM2 TRIM3 trim_divider               $ 16-tap feedback divider
 
-* estimated wire loads
+* estimated loads of the routes between cells, which are not drawn; the gate
+* bus, the ota's own wiring and the cc array are in the extracted cells
 cw_vref vref VSS 20f                                                $ 100 um of m1 to the soft start
 cw_ea ea VSS 15f                                                    $ short route to the follower gate
-cw_pg pg VSS 300f                                                   $ gate bus along the pass array
+cw_pg pg VSS 50f                                                    $ follower to the pg bars of the array
 cw_fb fb VSS 30f                                                    $ divider tap to the ota input
 cw_hold hold VSS 40f                                                $ hold fans out to three blocks
 .ends
