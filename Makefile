@@ -9,16 +9,17 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlist layout sim unit signoff test clean mismatch-groups crossings
+.PHONY: all netlist layout sim unit signoff test clean mismatch-groups crossings layout-images schematic-column
 all: netlist layout
 
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+# one script draws the core, a cell a run
+build/layout/%.gds: layout/core.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; false)
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; false)
 	@test -s $@
 
 # xschem exits 0 on some schematic warnings, so its log is checked too
@@ -76,3 +77,14 @@ crossings: netlist
 		--corner ff_cold_low,ss_passive_low,tt_cold,ff_hot_at_m40 --out build/signoff/crossings_m40
 	signoff sim studies/crossings.toml load line --at temp=27 \
 		--corner ss_cold_at_27,ff_hot_at_27 --out build/signoff/crossings_27
+
+# pictures of the drawn cells for the datasheet, committed
+PYTHON_EXE ?= python3
+layout-images: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
+# the schematic column of the README's results, every bench with the drawn
+# cells as schematics; spec/table.md in the out folder holds the figures
+BENCHES := trim step load line startup mismatch loop line_step psrr iq reference_start reference_loop bias_loop
+schematic-column: netlist
+	signoff sim signoff/bitreg.toml $(BENCHES) --schematic --out build/signoff/schematic

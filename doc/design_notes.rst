@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix.
-Figures are from schematic simulations named in each entry.
+Figures are from the simulations named in each entry, on the schematic unless
+an entry says extracted.
 
 Trim divider
 ------------
@@ -33,9 +34,10 @@ Stale values after a failed analysis in the trim walk
 Error amplifier, gate buffer and pass array
 -------------------------------------------
 
-These runs were direct ngspice runs of the three cells in a closed loop with
-an ideal 1.228 V reference behind 10 kOhm, ideal bias sinks and a
-res_high_po divider, at typical passives in every process corner.
+The first entries of this section come from direct ngspice runs of the three
+cells in a closed loop with an ideal 1.228 V reference behind 10 kOhm, ideal
+bias sinks and a res_high_po divider, at typical passives in every process
+corner. The later ones name their runs.
 
 BSIM parameter check stopped a long NMOS
    nfet_g5v0d10v5 with 2 um fingers at L = 8 um fell in a model bin with a
@@ -134,6 +136,33 @@ Hold stuck at -40 C
    did not release at tt and -40 C. The sense divider was lengthened from
    L = 190 to 214 um.
 
+Op-amp unbiased during the kick at -40 C
+   At ss_cold, VREF stalled near 0.9 V from 10 to 27 us and settled at
+   30.7 us (``reference_start``, schematic). The kick held vref at a level
+   where the vref-over-resistor bias of the op-amp's tail had no headroom
+   over the NMOS threshold, and the tail's other half is a copy of the core
+   current, which had not started. A second kick switch now drives about
+   1.5 uA into the op-amp's bias diode while the kick lasts. VREF settles in
+   13.7 us at ss_cold and 10.6 us at tt, and hold falls about 16 us earlier
+   at ss_cold.
+
+Hold released on a level that cannot follow the core current
+   The hold comparator compared a tap of the sense copy's voltage with an
+   NMOS threshold. The core current is PTAT while the threshold and the
+   divider are not, so the release level sat near the nominal current at
+   ss_cold (runs with the level alone released during the start-up
+   overshoot, at up to 102% of the final current). The sense copy also ran
+   with 0.16 V across it at tt, below its saturation voltage. Hold now
+   releases on settling. A comparator on the core nodes, with a 14 to 12 um
+   pair that reads balanced up to na - nb of about 5 mV (the core current
+   within about 10% of nominal, since na - nb = V_T ln 8 (1 - I/I_nom)),
+   must agree with a lowered level floor, which sits at 36% (ff_hot), 45%
+   (tt) and 62% (ss_cold) of the nominal current and keeps zero against zero
+   from reading as balanced. The sense divider was shortened to 300 um, so
+   the copy keeps 0.58 to 1.0 V across it. Hold releases with the core
+   current at 87 to 92% of its final value (``reference_start``, schematic),
+   and in every sample of the 20-sample power-on mismatch run.
+
 Whole regulator
 ---------------
 
@@ -229,3 +258,76 @@ Clamp released as hold fell at ff_hot
    ss_cold settling to 101 us. With the switch, power-on settles in 60 to
    69 us at tt, 85 to 97 us at ss_cold and 42 to 50 us at ff_hot (startup
    bench, schematic).
+
+Soft start shortened after the faster reference start
+   Once hold fell 16 us earlier at ss_cold, power-on settled in 80.2 us at
+   ss_cold with 1 uF and 10 mA, still inside the specification's 100 us but
+   not the plan's 80 us. The soft start was cut from 10 to 8 us (R2 from 792
+   to 634 um). ss_cold settles in 69.7 us and tt in 52.6 us, and the tt case
+   with 1 uF and 0.1 mA, which limited the previous attempt, peaks at
+   1.810 V and settles in 47.7 us (``startup``, extracted).
+
+Clamp release read before hold
+   In one sample of the power-on mismatch run the startup post script
+   reported the clamp as released by the timer at 2.8 us. The latch had
+   flipped while VIN was still too low for hold to set it, and the script
+   took the first fall of clamp_on. Only a fall after the release of hold
+   counts now, and a test keeps that case. The sample's clamp was released by
+   the comparator at 40 us.
+
+Operating points voided by the resistor model
+   With the drawn cells extracted, two loop runs at ss_cold stopped with an
+   overflow in the resistor model's power function. ngspice's direct
+   iteration had wandered into a false state of res_xhigh_po before gmin
+   stepping found the right one, and any ngspice error voids a run. The
+   kick resistors end on switches that are off, so their far ends were given
+   nodesets, and the shared operating-point check skips the direct iteration
+   (``option noopiter``). Both runs then converged at the first try.
+
+Trim settling check that could not fail
+   The trim deck wrote the plateau's hold time where the post script expected
+   the end of the check transient, so the check passed whatever the run did.
+   The deck now writes the transient's end time, and the script rejects any
+   code whose plateau ends after it, which a transient stopped at 2 ms shows
+   in the tests.
+
+Layout
+------
+
+The drawn cells are built by ``layout/core.tcl`` from the kit's device
+generators. Failures met while drawing them, each found by Magic's DRC,
+netgen's LVS or the block's row in ``signoff run`` of the cell's own
+configuration:
+
+Reused generator instance names
+   ``magic::gencell`` with an existing instance name edits that instance, so
+   placement was corrupted until every unit got its own name.
+
+Width per finger
+   The generators take the width of one finger. Passing the total width drew
+   M10 of the error amplifier 16 times too wide.
+
+Well and tip-implant spacing between units
+   Separate rings left n-well and thick-oxide gaps under the minimum between
+   groups of row 1 of the error amplifier (nwell.2a, hvi.5), and shared NMOS
+   rings left the tip implant 0.68 um apart (hvntm.2). The PMOS taps were
+   placed 0.3 um apart so their areas merge, and each NMOS unit got a ring of
+   its own.
+
+Via on a gate contact bar
+   A 0.26 um via1 on the 0.23 um gate-contact metal 1 bar of the gate buffer
+   left no end overlap (via.5a). Every gate via now sits on a 0.32 by 0.26 um
+   metal 1 pad.
+
+Stacked capacitor halves shorted
+   Both halves of a Cc unit have their end contact on the same side, so the
+   vin contact of the lower half landed in the rc plate of the upper one and
+   LVS saw C1 shorted. The upper array is turned a quarter, with its end
+   spacing raised to 1.6 um so the metal 4 contact clears the upper plate
+   (cap2m.11).
+
+Row judged on a schematic load
+   signoff refuses a row whose bench loads the drawn block with a cell that
+   has no layout. The gate buffer's and the error amplifier's configurations
+   therefore list their load cells with their own layouts, which those runs
+   check and extract as well.

@@ -6,7 +6,9 @@ requirements and the plan. Each finding below is a fault shown with a failing
 case, and the table records the fix in the design and the bench figure or run
 that covers it. Findings R11 to R13 come from the review of the revised plan.
 The cases C1 and C2 come from a later reading of the plan and were checked by
-simulation.
+simulation. Findings L1 to L8 come from a review of the first whole-circuit
+landing, read as netlists and waveforms and probed with short runs, and M1 to
+M3 from the review of the plan as revised after it.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +154,100 @@ simulation.
      - ``startup`` at every corner (``clamp_on_end_v``, row
        ``clamp_released``, at most 0.4 V)
 
-Both cases held for the plan. The clamp compares fb with vref rather than
+   * - L1
+     - serious
+     - ngspice drops the body coefficient of res_xhigh_po, so every length
+       scaled by the porting note's overstated factors gave startup_settle
+       over 100 us at ss_cold and 47.6 degrees of phase margin.
+     - Every res_xhigh_po length is its drawn length times the corner's
+       ``xhigh`` (the card's factor); the drawn and power-on cells use
+       res_high_po (Rz, soft start, clamp and hold-only bias), whose
+       coefficient ngspice applies; the porting note corrected.
+     - Every row at every corner in CI; the crossings, each with its own
+       ``xhigh`` (``doc/crossings.rst``)
+   * - L2
+     - serious
+     - At ss_cold, 1 uF and 10 mA the clamp held the Rz-Cc node above the
+       level the load needs, VOUT stayed 2.5% low and the timer, not the
+       comparator, released the clamp at 80 us.
+     - Hold released earlier by the start-up's bias kick and the soft start
+       cut to 8 us, so the comparator trips at 29 to 54 us in every case and
+       power-on settles by 69.7 us (extracted).
+     - ``startup`` at every corner (``clamp_by_comparator``, own row
+       ``clamp_by_comparator``, ``clamp_release_us``, ``settle_us``)
+   * - L3
+     - serious
+     - The halves of every stacked MIM were netlisted with the same terminal
+       order, so Cc could not be drawn as a stack.
+     - The second half of every stack (Cc, soft start, timer, the reference's
+       three stacks) has its terminals reversed; Cc puts rc on metal 4
+       between vin on metal 3 and 5.
+     - LVS of error_amp; ``error_amp.area_um2``
+   * - L4
+     - serious
+     - The mid tap came from the plan's 1.228 V, so VOUT at code 0000 was
+       0.32 to 0.54% low and the mismatch mean -0.63%.
+     - Mid tap from the level the loop holds at fb at tt (1.2242 V), set in
+       the divider's generator.
+     - ``load`` at every corner (1.7924 to 1.8025 V); ``mismatch`` mean
+   * - L5
+     - serious
+     - The hold detector's sense copy ran in triode and hold released near
+       half the nominal core current.
+     - Sense divider shortened so the copy keeps 0.58 V or more across it;
+       hold released on settling (M3).
+     - ``reference_start`` at every corner (``core_at_release_pct``); own
+       rows ``hold_released_mismatch`` and ``hold_after_line_step``
+   * - L6
+     - minor
+     - At 0 mA and 1 uF the loop has 22 to 29 degrees, and a 0 to 10 mA step
+       from that state undershoots 83 mV.
+     - The margin is printed and recorded, not held to 50 degrees; light load
+       belongs to the sleep mode.
+     - ``loop`` at 0 mA, 1 uF, zero ESR (own stretch row
+       ``phase_margin_no_load``, printed)
+   * - L7
+     - minor
+     - The clamp comparator's output floated once powered down and drew up to
+       0.6 uA through the inverter after it.
+     - A pull-down on the comparator output, gated by the released latch.
+     - ``iq``; ``startup`` (``clamp_on_end_v``)
+   * - L8
+     - minor
+     - The trim post script's settling check could never fail, and the loop
+       deck repeated the regulator's wiring by hand.
+     - The deck writes the transient's end time and the script rejects a code
+       whose plateau ends after it; the loop bench instantiates the regulator
+       netlist with the pass gate opened by a port.
+     - ``tests/test_trim_post.py`` (``trim_short_check.txt``); ``loop``
+   * - M1
+     - serious
+     - Both bias currents from vref over res_high_po make g_m,ea fall as 1/T
+       while Rz does not, so K moves by 1.29 and 0.84 over temperature.
+     - ibias_ea stays a copy of the PTAT core current; only the follower's
+       bias is vref over a resistor.
+     - ``loop`` and ``step`` at ss_cold and ff_hot (``pm_deg``,
+       ``undershoot_mv``)
+   * - M2
+     - serious
+     - Rz in res_high_po adds up to 25 fF of its own at ea, which with the
+       follower's overlap puts the ea pole near 6 MHz and the margin near 48
+       degrees at ss_cold.
+     - The ea end of the Rz serpentine placed beside the ota's output; with
+       the extracted ota wiring Rz was lowered to 0.235 MOhm.
+     - ``loop`` at every corner with the extracted error_amp (worst 55.9
+       degrees)
+   * - M3
+     - serious
+     - A hold level from vref over a resistor sits above the ss_cold core
+       current or releases ff_hot at half its current.
+     - Hold released on settling: a comparator on na and nb reads balanced
+       within about 5 mV, with a level floor at 36 to 62% of nominal against
+       zero against zero.
+     - ``reference_start`` at every corner; own rows
+       ``hold_released_mismatch``, ``clamp_by_comparator_mismatch`` and
+       ``startup_settle_mismatch`` (20 fixed seeds at tt)
+
+C1 and C2 held for the plan. The clamp compares fb with vref rather than
 with the soft-start node, because a 97% tap of vref in res_xhigh_po, cut off
 by its switch, ran away in the operating point.

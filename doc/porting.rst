@@ -17,14 +17,18 @@ Cells
 =================  ===================================================  ============================================
 Cell               Ports                                                Contents
 =================  ===================================================  ============================================
-reference          vin vss vref ibias_ea ibias_buf hold                 the three cells below (``spice/reference.spice``)
+reference          vin vss vref ibias_ea ibias_buf hold vamp oa oagate  the three cells below (``spice/reference.spice``)
 bandgap_core       vref na nb vss                                       Q1, Q2 (8 units), R1, R2, R3, feed-forward CF
-bandgap_opamp      vin vss inp inn vref ibias_ea ibias_buf sense        two-stage amplifier, output stage, bias copies
-bandgap_startup    vin vss sense kick hold                              kick into vref, hold comparator with hysteresis
+bandgap_opamp      vin vss inp inn vref ibias_ea ibias_buf sense nb1    two-stage amplifier, output stage, bias copies,
+                   oa oagate g                                          bias loop
+bandgap_startup    vin vss sense kick hold bias_kick na nb g            kicks into vref and the bias diode, hold
+                                                                        released on settling
 =================  ===================================================  ============================================
 
 In ``reference`` the amplifier's inp is na and inn is nb, sense runs from the
-amplifier to the start-up, and kick is tied to vref.
+amplifier to the start-up, kick is tied to vref and bias_kick to the
+amplifier's bias diode nb1. vamp and oagate open the core loop and the bias
+loop for their benches, and every other user ties them to vref and oa.
 
 Changes from the paper
 ----------------------
@@ -55,18 +59,26 @@ Supply devices
 
 Start-up and hold
    The paper's circuit has no start-up. The amplifier takes half of its tail
-   current from vref through a 0.5 MΩ resistor into a wide NMOS diode, so it
-   runs as soon as vref is lifted. The other half is a copy of the core
-   current. The start-up drives about 1.5 µA into vref through a 1.5 MΩ
-   resistor until the sensed core current passes about 30% of nominal, then
-   turns its switch off with the gate at vin. The kick current must stay well
-   under the core's own current, or the amplifier balances with its output
-   stage off and the kick never releases. This was seen with 0.75 MΩ at ss, 3.6
-   V and −40 °C, in a schematic run of the reference alone. Hold is high while
-   the sensed current is low. A second comparator on the full sense voltage
-   keeps hold released down to half the release current, and 5 pF from the
-   comparator node to vin delays a re-assertion and holds the release back a
-   few µs, until the bias outputs flow.
+   current from vref through a 0.5 MΩ resistor into a wide NMOS diode, and
+   the other half from a copy of the core current. The start-up drives about
+   1.5 µA into vref, and as much into that bias diode, each through its own
+   1.5 MΩ resistor and switch, until the sensed core current passes its
+   threshold, then turns both switches off with their gates at vin. The
+   second kick is needed at −40 °C, where vref at its kick level leaves the
+   vref-derived bias no headroom over the NMOS threshold. The kick into vref
+   must stay well under the core's own current, or the amplifier balances
+   with its output stage off and the kick never releases. This was seen with
+   0.75 MΩ at ss, 3.6 V and −40 °C, in a schematic run of the reference alone.
+
+   Hold is released on settling. A PMOS comparator on na and nb, with a 14 to
+   12 µm pair, reads balanced while na − nb is under about 5 mV. Since
+   na − nb = V_T·ln 8·(1 − I/I_nom) with R1 = R2, that is the core current
+   within about 10% of its nominal value at every temperature, whatever the
+   nominal value is. It must agree with a floor on the sensed current, which
+   stands at 36 to 62% of nominal over the corners and keeps zero against zero
+   from reading as balanced. Once released, hold returns only when the sensed
+   current falls about 20% under the floor, and 5 pF from the comparator node
+   to vin delays a re-assertion.
 
 Compensation
    A dominant pole of 1 pF sits on the first-stage output. A 0.5 pF capacitor
@@ -79,38 +91,42 @@ Compensation
 Bias outputs
    ibias_ea is a copy of the core current (PTAT), sunk from the error
    amplifier's diode. ibias_buf is vref/R4 from a local loop (an NMOS-input
-   amplifier driving a source follower over R4 = 245 kΩ), sunk from the gate
-   buffer's diode. It is flat in simulation, where a copy of the core current
-   would fall by 22% from 27 to −40 °C.
+   amplifier driving a source follower over R4 = 245 kΩ at 27 °C), sunk from
+   the gate buffer's diode. With the resistor's coefficient in place it reads
+   5.05 µA at tt, 3.90 µA at ss_cold and 6.37 µA at ff_hot (``bias_loop``,
+   schematic), against the core copy's fall of about 40% from tt to ss_cold.
 
 Temperature coefficient of res_xhigh_po
 ---------------------------------------
 
-The kit's model gives the resistor body tc1 = −1.47·10⁻³ − 5·10⁻⁷·R_sheet
-= −2.47·10⁻³/K and tc2 = 2.7·10⁻⁶/K² (tnom 25 °C, R_sheet 2000 Ω), but ngspice
-does not apply them, so every simulation runs with a constant resistance. The
-heads (tc1 = −4.3·10⁻⁴/K) carry 0.3% of R3 and are left out here.
+The kit's card gives the resistor body tc1 = −1.47·10⁻³/K − 5·10⁻⁷·var_mult·2000
+and tc2 = 2.7·10⁻⁶/K² (tnom 25 °C), with var_mult 0 at the typical resistor
+corner and about ±0.15 at the high and low ones, but ngspice does not apply
+them. An earlier version of this note took R_sheet for the second term of
+tc1, which gave −2.47·10⁻³/K and overstated the factors (1.172 at −40 °C,
+0.862 at 85 °C). Every res_xhigh_po length is now written as its drawn length
+times ``xhigh``, the card's factor at the corner's temperature and resistor
+corner, which each corner passes as a parameter:
 
-The ratios R2/R1 and R2/R3 cancel the coefficient, because all three strips are
-the same material and width at the same temperature. The branch current
-V_T·ln 8/R3 does not. Relative to 27 °C it is multiplied by
-k = R(27 °C)/R(T), and V_EB1 moves by V_T·ln k:
+=========  ===========  =============  =========
+Corner     T (°C)       resistor       xhigh
+=========  ===========  =============  =========
+tt         27           typical        0.9971
+ss_cold    −40          high           1.1167
+ff_hot     85           low            0.9305
+=========  ===========  =============  =========
 
-=========  =========  =======  ==============  ====================  ============
-T (°C)     R/R(25)    k        ΔV_EB1 (mV)     core current, real    vref/R4
-=========  =========  =======  ==============  ====================  ============
-−40        1.172      0.849    −3.3            0.66 of 27 °C value   0.85
-27         0.995      1.000    0               1                     1
-85         0.862      1.155    +4.4            1.38                  1.16
-=========  =========  =======  ==============  ====================  ============
+A row that sweeps temperature inside a corner (load, line) keeps its
+corner's factor, because ngspice refuses ``temper`` in an instance length.
+The crossing runs repeat those rows at each temperature with its own factor
+(``doc/crossings.rst``). The heads (tc1 = −4.3·10⁻⁴/K) carry 0.3% of R3 and
+are left out.
 
-On silicon the simulated curve is therefore tilted by about +0.062 mV/K, and
-V_REF spans about 7.7 mV over −40 to 85 °C instead of the simulated 2.5 mV
-(0.6% against 0.2%). The ratio is left at the simulated optimum, so that every
-bench sees the zero-TC point. Recentring for the real coefficient would take
-R2/R3 ≈ 9.35 (L of R3 ≈ 82 µm) and lower V_REF at 27 °C by about 19 mV, which
-the trim covers. The same coefficient makes ibias_buf fall by about 15% at
-−40 °C on silicon, which the simulations cannot show.
+The ratios R2/R1 and R2/R3 cancel the coefficient, because all three strips
+are the same material and width at the same temperature. The branch current
+V_T·ln 8/R3 does not, so the core current, and every copy of it, is simulated
+with the coefficient's effect at each corner. The drawn and power-on cells use
+res_high_po, whose coefficient ngspice applies.
 
 Results
 -------
@@ -124,31 +140,19 @@ transient, because a DC sweep can jump to a false state of the poly resistors.
 ======================  ========  =========  =========  ========
 Figure                  tt        ss_cold    ff_hot     Limit
 ======================  ========  =========  =========  ========
-pm_deg                  61.2      63.8       58.1       ≥ 45
-gm_db                   9.8       9.4        10.6
-ugf_hz                  621 k     575 k      658 k
-dc_gain_db              75.7      82.2       70.5
-vref_v                  1.2241    1.2223     1.2218
-vref_line_mv_per_v      0.27      0.25       0.32       0.7 (budget)
-settle_us               18.2      28.8       13.5       ≤ 50
-hold_release_us         18.2      29.0       13.1
+pm_deg                  60.3      61.3       58.1       ≥ 45
+gm_db                   9.8       8.9        11.0
+ugf_hz                  614 k     560 k      655 k
+dc_gain_db              75.7      83.5       70.0
+vref_v                  1.2243    1.2201     1.2242
+vref_line_mv_per_v      0.27      0.25       0.33       0.7 (budget)
+settle_us               10.6      13.7       10.5       ≤ 50
+hold_release_us         10.1      13.5       7.8
+core_at_release_pct     87.0      88.6       91.5
 ======================  ========  =========  =========  ========
 
-Runs: reference_loop and reference_start at each corner; hold_release_us is
-from the CI run after the comparator capacitor was raised to 5 pF. The start-up misses
-its 20 µs budget at ss_cold, while meeting the specification's 50 µs. At the
-release of hold the sense voltage stands at 83% (tt), 94% (ss) and 75% (ff) of
-its final value in direct ngspice runs of reference_start (schematic), so the
-10% window is met at the cold corner only. At tt the sense node ends at 3.16 V
-on a 3.3 V supply, so its copy device leaves saturation near the nominal
-current. The reference draws 22.4 µA from vin at tt, 18.8 µA at ss_cold and
-25.9 µA at ff_hot, including the 7 µA sunk from the two consumers (operating
-point of reference_start, schematic).
-
-A vin step from 3.6 to 3.0 V in 1 µs, with 10 mA drawn from vin, was run on the
-reference alone at tt, ss and ff (3.6 V, 27, −40 and 85 °C) outside the
-benches. Hold stayed released (peak below 3 mV), and vref moved by −16 mV and
-+100 mV for a few µs, mostly through the gate-to-well capacitance of the input
-pair, whose n-well is tied to vin. Tying the well to the tail node cut this to
-−6 and +2.7 mV but slowed the start-up from 18 to 26 µs at tt and from 24 to
-36 µs at ss, −40 °C (direct ngspice runs, schematic), so it was not adopted.
+Runs: reference_loop and reference_start at each corner, on the netlist with
+the bias kick and the hold release on settling. The start-up meets its 20 µs
+budget at every corner. hold_release_us comes before settle_us at ff_hot,
+because vin is still ramping until 10 µs there and vref enters its 1% band
+after the core current has passed 90% of its final value.
