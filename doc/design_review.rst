@@ -86,15 +86,19 @@ M3 from the review of the plan as revised after it.
      - With 600 um^2 input devices in the bandgap op-amp and a small R3 the
        untrimmed 3-sigma spread reaches 2.1% before the other terms.
      - 1,200 um^2 per input device and at least 240 um^2 for R3.
-     - ``mismatch`` (``vout_error_pct``, 30 fixed seeds)
+     - ``mismatch`` (``vout_error_pct``, 30 fixed seeds); the same run with
+       one group's mismatch at a time, ``make mismatch-groups``, recorded in
+       ``doc/mismatch.rst``
    * - R9
      - minor
      - At tt, no load and 1 uF the crossover falls under the EA zero and the
        phase margin drops to about 25 degrees.
      - A 10 uA divider, a quiescent bench that starts from its operating
        point, and the no-load margin recorded in the datasheet.
-     - ``iq`` (``iq_ua``, ``vout_drift_mv``, read after a power-on); the
-       no-load loop run and the datasheet entry are not made yet
+     - ``iq`` (``iq_ua``, ``vout_drift_mv``, read after a power-on);
+       ``loop`` at 0 mA, 1 uF and zero ESR (own stretch row
+       ``phase_margin_no_load``, 21 to 23 degrees); the datasheet entry is
+       not made yet
    * - R10
      - minor
      - A downward trim move at 0.1 mA and 1 uF takes about 1 ms, because the

@@ -154,6 +154,27 @@ proc error_amp_fingers {name w l nf x y gate_bus source_bus drain_bus body_bus} 
     error_amp_drop [expr {$first - 0.67}] $low $body_bus
 }
 
+# one block of cc units, both halves, its tiles centred on (x, y)
+proc error_amp_cc {lower upper columns rows x y pitch_x pitch_y end} {
+    global cc_w cc_l
+    error_amp_device $lower cap_mim_m3_1 [expr {$x + 0.13 + $end / 2.0}] $y w $cc_w l $cc_l \
+        nx $columns ny $rows end_spacing $end cap_spacing [expr {$pitch_y - $cc_l - 0.4}] \
+        bconnect 1 tconnect 1
+    error_amp_device $upper cap_mim_m3_2 $x $y w $cc_w l $cc_l \
+        nx $rows ny $columns cap_spacing [expr {$pitch_x - $cc_l - 0.8}] bconnect 1 tconnect 1
+    select cell $upper
+    rotate 90
+    error_amp_center $upper $x [expr {$y - 1.4}]
+}
+
+# metal 5 down to metal 3 through a pad on metal 4
+proc error_amp_tap {x y} {
+    foreach {layer half} {m5 1.0 m4 1.0 via4 0.8 via3 0.3 m3 0.5} {
+        error_amp_paint $layer [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 proc error_amp_label {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name FreeSans 0.3um 0 0 0 c $layer
@@ -267,26 +288,59 @@ proc draw_error_amp {} {
     # its end spacing long and l + 0.4 or l + 0.8 wide, with the cap 0.13 plus
     # half the end spacing off its middle
     set lower_end 1.6
-    set rows [expr {int(ceil(double($cc_units) / $cc_columns))}]
     set pitch_x [expr {$cc_w + 0.66 + 2 * $lower_end}]
     set pitch_y [expr {$cc_l + 1.49 + 2 * 2.0}]
-    set cc_x [expr {$rc_x + 4.0 + $cc_columns * $pitch_x / 2.0}]
-    set cc_y [expr {[dict get $buses upper vin] - 6.0 - $rows * $pitch_y / 2.0}]
-    error_amp_device C1 cap_mim_m3_1 [expr {$cc_x + 0.13 + $lower_end / 2.0}] $cc_y w $cc_w l $cc_l \
-        nx $cc_columns ny $rows end_spacing $lower_end cap_spacing [expr {$pitch_y - $cc_l - 0.4}] \
-        bconnect 1 tconnect 1
-    error_amp_device C2 cap_mim_m3_2 $cc_x $cc_y w $cc_w l $cc_l \
-        nx $rows ny $cc_columns cap_spacing [expr {$pitch_x - $cc_l - 0.8}] bconnect 1 tconnect 1
-    select cell C2
-    rotate 90
-    error_amp_center C2 $cc_x [expr {$cc_y - 1.4}]
 
-    # the lower plates (vin) join along the top on metal 3; the upper plates
-    # (vin) join on metal 5 at the left, then down to metal 3; rc enters the
-    # first column on metal 4 at the middle of a row
-    set first_x [expr {$cc_x - ($cc_columns - 1) * $pitch_x / 2.0}]
-    set first_y [expr {$cc_y - ($rows - 1) * $pitch_y / 2.0}]
+    # full rows under the amplifier, the rest in two short rows right of it up
+    # to the top bus, bottom row first; the lower one leaves its first column
+    # to rz and the rc drop. The vin strip on metal 5 left of the full rows
+    # lines up with the amplifier's left edge
+    set short_rows {4 5}
+    set short_units [tcl::mathop::+ {*}$short_rows]
+    set rows [expr {($cc_units - $short_units) / $cc_columns}]
+    if {$rows * $cc_columns + $short_units != $cc_units} {
+        error "cc: $cc_units units do not fill $cc_columns columns"
+    }
+    set array_top [expr {[dict get $buses top ibias] + 0.25 - [llength $short_rows] * $pitch_y}]
+    set first_x [expr {$cc_w / 2.0 + 5.5}]
+    set first_y [expr {$array_top - $pitch_y / 2.0 - ($rows - 1) * $pitch_y}]
     set last_x [expr {$first_x + ($cc_columns - 1) * $pitch_x}]
+    error_amp_cc C1 C2 $cc_columns $rows [expr {($first_x + $last_x) / 2.0}] \
+        [expr {$array_top - $rows * $pitch_y / 2.0}] $pitch_x $pitch_y $lower_end
+
+    # the generator joins a column only inside one array, so the short rows
+    # get its column strips here: rc at the middle, vin at the end contact.
+    # Their lower plates join along the top on metal 3, their upper plates
+    # reach it through a tap left of the row
+    set y [expr {$array_top + $pitch_y / 2.0}]
+    foreach units $short_rows {lower upper} {C3 C4 C5 C6} {
+        set column [expr {$cc_columns - $units}]
+        set x [expr {$first_x + ($column + ($units - 1) / 2.0) * $pitch_x}]
+        error_amp_cc $lower $upper $units 1 $x $y $pitch_x $pitch_y $lower_end
+        for {set i $column} {$i < $cc_columns} {incr i} {
+            foreach offset [list 0 [expr {$cc_w / 2.0 + 0.2 + $lower_end}]] {
+                set x [expr {$first_x + $i * $pitch_x + $offset}]
+                error_amp_paint m4 [expr {$x - 0.26}] [expr {$y - $pitch_y / 2.0}] \
+                    [expr {$x + 0.26}] [expr {$y + $pitch_y / 2.0}]
+            }
+        }
+        set edge [expr {$first_x + ($column - 0.5) * $pitch_x}]
+        error_amp_paint m3 $edge [expr {$y + $cc_l / 2.0 - 0.5}] \
+            [expr {$last_x + $cc_w / 2.0}] [expr {$y + $cc_l / 2.0 + 1.0}]
+        set tap_x [expr {$edge - 1.5}]
+        error_amp_tap $tap_x $y
+        error_amp_hline m5 $y $tap_x [expr {$edge + 1.0}] 0.8
+        error_amp_hline m3 $y $tap_x [expr {$edge + 2.5}] 0.5
+        set y [expr {$y + $pitch_y}]
+    }
+
+    # the amplifier's vin bus ends on the upper tap
+    set y [expr {$y - $pitch_y}]
+    error_amp_vline m3 $tap_x [dict get $buses upper vin] $y 0.25
+    lappend error_amp_bus_x([dict get $buses upper vin]) $tap_x
+
+    # the full rows: lower plates (vin) join along the top on metal 3, upper
+    # plates (vin) on metal 5 at the left, with a tap between the two
     set high [expr {$first_y + ($rows - 1) * $pitch_y + $cc_l / 2.0}]
     error_amp_paint m3 [expr {$first_x - $cc_w / 2.0 - 6.0}] [expr {$high - 0.5}] \
         [expr {$last_x + $cc_w / 2.0}] [expr {$high + 1.0}]
@@ -297,18 +351,10 @@ proc draw_error_amp {} {
         set y [expr {$first_y + $j * $pitch_y}]
         error_amp_paint m5 $vx [expr {$y - 1.0}] [expr {$first_x - $cc_w / 2.0 + 2.0}] [expr {$y + 1.0}]
     }
-    error_amp_paint m4 [expr {$vx - 1.0}] [expr {$vy - 1.0}] [expr {$vx + 1.0}] [expr {$vy + 1.0}]
-    error_amp_paint via4 [expr {$vx - 0.8}] [expr {$vy - 0.8}] [expr {$vx + 0.8}] [expr {$vy + 0.8}]
-    error_amp_paint via3 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$vx + 0.3}] [expr {$vy + 0.3}]
-    error_amp_paint m3 [expr {$vx - 0.2}] [dict get $buses upper vin] [expr {$vx + 0.2}] $vy
-    lappend error_amp_bus_x([dict get $buses upper vin]) $vx
+    error_amp_tap $vx $vy
 
-    set row [expr {max(0, min($rows - 1, round(($ea_y - $first_y) / $pitch_y)))}]
-    set ry [expr {$first_y + $row * $pitch_y}]
-    set jog [expr {$first_x - $cc_w / 2.0 - 3.0}]
-    error_amp_hline m4 $ea_y $rc_x $jog 0.3
-    error_amp_vline m4 $jog $ea_y $ry 0.3
-    error_amp_hline m4 $ry $jog [expr {$first_x - $cc_w / 2.0 + 1.0}] 0.3
+    # rc drops from rz straight onto the middle plate (metal 4) of the unit below
+    error_amp_vline m4 $rc_x $ea_y [expr {$array_top - 3.0}] 0.3
 
     # buses span their drops
     foreach y [array names error_amp_bus_x] {
@@ -321,7 +367,7 @@ proc draw_error_amp {} {
         set y [dict get $buses $channel $name]
         error_amp_label $name m3 [expr {[tcl::mathfunc::min {*}$error_amp_bus_x($y)] - 0.17}] $y
     }
-    error_amp_label rc m4 [expr {$rc_x + 0.5}] $ea_y
+    error_amp_label rc m4 $rc_x [expr {$ea_y - 1.0}]
 }
 
 # gate buffer: follower, its pull-up mirror and the hold switches
