@@ -31,7 +31,7 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 # wake-up load step at the typical corner
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/bitreg.toml step --corner tt
 
 unit:
@@ -65,17 +65,18 @@ mismatch-groups: netlist
 			--out build/signoff/mismatch_$$group | grep -E '^row|^Not' | sed "s/^/$$group: /"; \
 	done
 
-# crossings of the specification's ranges, on the schematic; the load and
-# line rows run at each corner's own temperature, with that temperature's xhigh
+# crossings of the specification's ranges, with the drawn core extracted; the
+# load and line rows run at each corner's own temperature, with that
+# temperature's xhigh; a missed row does not stop the later runs
 CROSSINGS := ss_hot_high,ff_cold_low,ff_hot_low,ff_passive_high,ss_passive_low
-crossings: netlist
-	signoff sim studies/crossings.toml reference_start reference_loop bias_loop step startup loop trim \
+crossings: netlist layout
+	-signoff sim studies/crossings.toml reference_start reference_loop bias_loop step startup loop trim \
 		--corner $(CROSSINGS) --out build/signoff/crossings
-	signoff sim studies/crossings.toml load line --at temp=85 \
+	-signoff sim studies/crossings.toml load line --at temp=85 \
 		--corner ss_hot_high,ff_hot_low,ff_passive_high,tt_hot,ss_cold_at_85 --out build/signoff/crossings_85
-	signoff sim studies/crossings.toml load line --at temp=-40 \
+	-signoff sim studies/crossings.toml load line --at temp=-40 \
 		--corner ff_cold_low,ss_passive_low,tt_cold,ff_hot_at_m40 --out build/signoff/crossings_m40
-	signoff sim studies/crossings.toml load line --at temp=27 \
+	-signoff sim studies/crossings.toml load line --at temp=27 \
 		--corner ss_cold_at_27,ff_hot_at_27 --out build/signoff/crossings_27
 
 # pictures of the drawn cells for the datasheet, committed

@@ -7,20 +7,23 @@ the reference, a symmetrical OTA with a pole-zero network drives a PMOS
 source follower, and the follower drives a 7,000 µm PMOS pass array. The
 output is trimmed over ±4% by four static pins. The figure the design is
 built around is the undershoot when the core wakes and its load steps from
-0.1 to 10 mA in 100 ns.
+0.1 to 10 mA in 100 ns. The error amplifier, the gate buffer and the pass
+array are drawn in Magic and simulated extracted inside the regulator.
 
 ```
  VIN ─────┬────────────────┬─────────────────┬───────────────────┐
           │                │ Cc, Rz          │                   │
-   ┌──────┴─────┐ vref ┌───┴──────────┐ ea ┌─┴───────────┐  pg ┌─┴──────────┐
-   │ reference  ├─────►│ error_amp    ├───►│ gate_buffer ├────►│ pass_array │
-   │ bandgap,   ├─────►│ soft start,  │    └─────────────┘     └─┬──────────┘
-   │ start-up   │ hold │ replica,     │                           │
-   └────────────┘ bias │ clamp        │                           ├──► VOUT
-                       └───▲──────────┘                           │
-                           │ fb   ┌──────────────┐                │
-                           └──────┤ trim_divider ├◄───────────────┘
-                    TRIM3:0 ─────►└──────────────┘
+   ┌──────┴─────┐      ┌───┴──────────┐ ea ┌─┴───────────┐  pg ┌─┴──────────┐
+   │ reference  │      │ error_amp    ├───►│ gate_buffer ├────►│ pass_array │
+   │ bandgap,   │      └─▲────▲────▲──┘    └─────────────┘     └─┬──────────┘
+   │ start-up,  │      fb│  ss│  rc│                               │
+   │ hold       │      ┌─┴────┴────┴──┐                            ├──► VOUT
+   └──────┬─────┘ vref,│ power_on     │ soft start, replica,       │
+          └───────────►│              │ clamp                      │
+               hold,   └──────▲───────┘                            │
+               bias           │ fb    ┌──────────────┐             │
+                              └───────┤ trim_divider ├◄────────────┘
+                       TRIM3:0 ──────►└──────────────┘
 ```
 
 ## Results
