@@ -193,7 +193,8 @@ M3 from the review of the plan as revised after it.
        0.32 to 0.54% low and the mismatch mean -0.63%.
      - Mid tap from the level the loop holds at fb at tt (1.2242 V), set in
        the divider's generator.
-     - ``load`` at every corner (1.7924 to 1.8025 V); ``mismatch`` mean
+     - ``load`` at every corner (1.7918 to 1.8024 V, extracted core);
+       ``mismatch`` mean (−0.26%)
    * - L5
      - serious
      - The hold detector's sense copy ran in triode and hold released near

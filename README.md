@@ -28,43 +28,81 @@ array are drawn in Magic and simulated extracted inside the regulator.
 
 ## Results
 
-The table is the `spec/table.md` of the CI run of 2026-12-25 (`signoff run
-signoff/bitreg.toml` in a clean clone), on the schematic at the tt, ss_cold
-and ff_hot corners. The rows of the model and the trim-search logic are not
-built yet and read not measured. The open items, with their reasons, are in
-`signoff/pending`.
+The extracted column is the `spec/table.md` of the CI run of 2026-12-25
+(`.ci/run` in a clean clone with an empty HOME, which ran `signoff run` on
+every configuration in `signoff/`). In it the error amplifier, the gate
+buffer and the pass array are extracted from their layouts (capacitance
+only) and the other cells are schematics. The schematic column is the
+`spec/table.md` of `make schematic-column` on the same netlists, with every
+cell as a schematic. Both give the worst value over the tt, ss_cold and
+ff_hot corners and the row's own sweeps. The reference's own rows simulate
+the reference alone, which has no drawn cell, so they have one column. The
+rows of the model and the trim-search logic are not built yet. The open
+items, with their reasons, are in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Limit | Extracted core | Schematic | Unit | Where (extracted) | Status |
+|---|---|---|---|---|---|---|
+| lowest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at least 1.755 | 1.7918 | 1.7919 | V | ss_cold temp=85 | met |
+| highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at most 1.845 | 1.8024 | 1.8025 | V | ff_hot temp=27 | met |
+| VOUT at the lowest code, below the mid code | at least 4 | 4.8897 | 4.9094 | % | ss_cold | met |
+| VOUT at the highest code, above the mid code | at least 4 | 4.2846 | 4.2848 | % | ss_cold | met |
+| smallest step between adjacent codes, signed in code order | at least 0.3 | 0.59283 | 0.61068 | % | ss_cold | met |
+| largest step between adjacent codes | at most 0.8 | 0.61504 | 0.61502 | % | ff_hot | met |
+| 1 when every step raises VOUT | at least 1 | 1 | 1 |  | tt | met |
+| VOUT settled at 0.1 mA minus its minimum after the step, 100 nF | at most 50 | 26.662 | 26.485 | mV | ss_cold esr=0 | met |
+| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.8003 | 1.8003 | V | tt | met |
+| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.7946 | 1.7946 | V | ss_cold | met |
+| regulator loop, broken where every feedback path passes | at least 50 | 55.944 | 54.967 | deg | ff_hot cout=1u esr=0 iload=0.1m | met |
+| magnitude of the VOUT change over VIN from 3.0 to 3.6 V at 10 mA | at most 5 | 0.4 | 0.35 | mV/V | ss_cold temp=85 | met |
+| time from the start of the ramp after which VOUT stays within 1% of the deck's own operating point at the final supply and load | at most 100 | 69.667 | 69.362 | us | ss_cold cout=1u iload=10m | met |
+| highest VOUT during power-on | at most 2 | 1.8106 | 1.8105 | V | ff_hot cout=1u iload=0.1m | met |
+| VIN current at no load, from a settled transient | at most 120 | 101.99 | 101.97 | uA | tt | met |
+| bandgap op-amp loop with the core as its load | at least 45 | | 58.245 | deg | ff_hot | met, reference alone |
+| time from the start of a 10 us VIN ramp until VREF stays within 1% of its final value | at most 50 | | 13.7 | us | ss_cold | met, reference alone |
+| supply rejection at 10 kHz and 10 mA | at least 40 | 37.125 | 37.009 | dB | ss_cold cout=1u | missed (stretch) |
+| untrimmed VOUT error from 1.800 V, mean and 3 sigma of the fixed-seed mismatch run | at least -3, at most 3 | -2.847 | -2.5964 | % | tt, 3sigma of 30 samples | met (stretch) |
+| magnitude of the model's undershoot error against the transistors at the same corner | at most 20 | | | % | | not built |
+| self-checking mixed-signal bench around the model | at most 0 | | |  | | not built |
+| outputs that are unknown after reset in Icarus | at most 0 | | |  | | not built |
+| detailed-route violations of the stock OpenROAD flow | at most 0 | | |  | | not built |
+| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 | | | ns | | not built |
+| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 | | | ns | | not built |
+| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 | | | ns | | not built |
+| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 | | | ns | | not built |
+| highest hold level after VIN steps from 3.6 to 3.0 V in 1 us at 10 mA, well under the threshold of the switches it drives | at least -0.1, at most 0.4 | 2.0794e-07 | 1.7312e-07 | V | ss_cold | met |
+| clamp latch output at the end of power-on, 0 V once released | at least -0.1, at most 0.4 | -0.0001514 | -1.0359e-05 | V | ss_cold cout=1u iload=10m | met |
+| 1 when the clamp comparator, not the backstop timer, releases the Rz-Cc clamp at power-on | at least 1 | 1 | 1 |  | tt cout=100n iload=0.1m | met |
+| regulator loop at 0 mA (divider current only), 1 uF, zero ESR | at least 50 | 21.004 | 20.542 | deg | ff_hot cout=1u esr=0 iload=0 | missed (stretch) |
+| bias loop of the reference (vref over R4 into ibias_buf), broken at its output device's gate | at least 45 | | 87.412 | deg | ff_hot | met, reference alone |
+| time from the start of a 10 us VIN ramp until ibias_buf stays within 1% of its final value | at most 50 | | 32.612 | us | ss_cold | met, reference alone |
+| 1 when the clamp comparator releases the clamp, in every sample of the fixed-seed mismatch run | at least 1 | 1 | 1 |  | tt cout=1u iload=10m sample 1 | met |
+| hold at the end of power-on, in every sample of the fixed-seed mismatch run | at least -0.1, at most 0.4 | -4.7932e-06 | -1.1253e-06 | V | tt cout=1u iload=10m sample 5 | met |
+| power-on settling time, in every sample of the fixed-seed mismatch run | at most 100 | 53.657 | 54.806 | us | tt cout=1u iload=10m sample 2 | met |
+
+Margins: the phase margin is 55.9 degrees at the worst signed-off case
+(extracted), and 46.8 degrees at one crossing outside the signed-off corners
+(fast devices with high resistors and capacitors at 3.6 V and 85 °C, 10 mA,
+100 nF, zero ESR), which is listed as open (`doc/crossings.rst`). The
+undershoot is at most 26.7 mV, and power-on settles within 1% by 69.7 µs.
+The no-load margin of 21 to 23 degrees is printed as a stretch row of the
+project's own and is not held to 50 degrees. The stretch row on supply
+rejection reads 37.1 dB at ss_cold with 1 µF, under its 40 dB.
+
+The drawn cells are signed off in configurations of their own, each with one
+row on the block alone, loaded by its next stage (CI run, extracted):
+
+| Cell | DRC (KLayout, Magic) | LVS | Row | ss_cold | tt | ff_hot | Area (µm²) |
 |---|---|---|---|---|---|---|---|
-| lowest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at least 1.755 | 1.7901 | V | ff_hot temp=-40 | 1.7901 | 1.7947 | met on the schematic |
-| highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at most 1.845 | 1.795 | V | ss_cold temp=27 | 1.7901 | 1.795 | met on the schematic |
-| VOUT at the lowest code, below the mid code | at least 4 | 4.9122 | % | ss_cold | 4.9122 | 4.915 | met on the schematic |
-| VOUT at the highest code, above the mid code | at least 4 | 4.2855 | % | ss_cold | 4.2855 | 4.293 | met on the schematic |
-| smallest step between adjacent codes, signed in code order | at least 0.3 | 0.61103 | % | ss_cold | 0.61103 | 0.61217 | met on the schematic |
-| largest step between adjacent codes | at most 0.8 | 0.61528 | % | tt | 0.61437 | 0.61528 | met on the schematic |
-| 1 when every step raises VOUT | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| VOUT settled at 0.1 mA minus its minimum after the step, 100 nF | at most 50 | 22.981 | mV | ff_hot esr=0 | 19.148 | 22.981 | met on the schematic |
-| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.7942 | V | tt | 1.7942 | 1.7942 | met on the schematic |
-| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.7903 | V | ff_hot | 1.7903 | 1.7942 | met on the schematic |
-| regulator loop, broken where every feedback path passes | at least 50 | 53.488 | deg | ss_cold cout=100n esr=0 iload=10m | 53.488 | 113.5 | met on the schematic |
-| magnitude of the VOUT change over VIN from 3.0 to 3.6 V at 10 mA | at most 5 | 0.83333 | mV/V | ss_cold temp=85 | 0.066667 | 0.83333 | met on the schematic |
-| time from the start of the ramp after which VOUT stays within 1% of the deck's own operating point at the final supply and load | at most 100 | 97.401 | us | ss_cold cout=1u iload=10m | 41.885 | 97.401 | met on the schematic |
-| highest VOUT during power-on | at most 2 | 1.8065 | V | ff_hot cout=100n iload=0.1m | 1.7889 | 1.8065 | met on the schematic |
-| VIN current at no load, from a settled transient | at most 120 | 99.385 | uA | tt | 99.385 | 99.385 | met on the schematic |
-| bandgap op-amp loop with the core as its load | at least 45 | 58.132 | deg | ff_hot | 58.132 | 63.774 | met on the schematic |
-| time from the start of a 10 us VIN ramp until VREF stays within 1% of its final value | at most 50 | 28.756 | us | ss_cold | 13.526 | 28.756 | met on the schematic |
-| supply rejection at 10 kHz and 10 mA | at least 40 | 40.299 | dB | ss_cold cout=1u | 40.299 | 43.52 | met on the schematic (stretch) |
-| untrimmed VOUT error from 1.800 V, mean and 3 sigma of the fixed-seed mismatch run | at least -3, at most 3 | -2.7031 | % | tt, 3sigma of 30 samples | -2.7031 | 1.4486 | met on the schematic (stretch) |
-| magnitude of the model's undershoot error against the transistors at the same corner | at most 20 |  | % |  |  |  | not measured |
-| self-checking mixed-signal bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| detailed-route violations of the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| highest hold level after VIN steps from 3.6 to 3.0 V in 1 us at 10 mA, well under the threshold of the switches it drives | at least -0.1, at most 0.4 | 1.8992e-07 | V | ss_cold | 1.8992e-07 | 3.193e-07 | met on the schematic |
-| clamp latch output at the end of power-on, 0 V once released | at least -0.1, at most 0.4 | -6.1998e-05 | V | ss_cold cout=100n iload=10m | -6.1998e-05 | 5.9677e-05 | met on the schematic |
+| error_amp | clean | match | DC gain, at least 60 dB | 62.43 | 70.54 | 72.62 | 96,690 |
+| gate_buffer | clean | match | pass-gate pole, at least 8.4 MHz | 14.89 | 13.03 | 11.69 | 1,137 |
+| pass_array | clean | match | drive at pg = VIN − 1.5 V, at least 45 mA | 68.47 | 112.9 | 158.8 | 6,737 |
+
+The drawn core covers 104,600 µm², most of it the 247 pF Cc array. The rest
+is estimated at about 24,000 µm² from the plan's budget (reference 14,000,
+divider 4,000, power-on parts with their 12.6 pF and 2.5 pF stacks about
+6,000), so the regulator is about 0.13 mm² against the plan's 0.1 mm²
+(listed in `signoff/pending`). Pictures of the three cells, made by
+`doc/plot_layout.py`, are in `doc/images/`.
 
 ## Pins
 
@@ -77,45 +115,57 @@ built yet and read not measured. The open items, with their reasons, are in
 
 ## Tools
 
-The project needs GNU make, Python 3 with pytest, xschem, ngspice 45 and the
-sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs
-every bench at the corners of the locked limits and judges the figures. Only
-a run whose last line reads SIGNOFF PASS is signed off. While rows of the
+The project needs GNU make, Python 3 with pytest, xschem, ngspice 45, Magic,
+netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, and the sign-off
+command `signoff`, which builds nothing itself: it runs every bench at the
+corners of the locked limits, checks the drawn cells with KLayout's and
+Magic's DRC and netgen's LVS, extracts them, and judges the figures. Only a
+run whose last line reads SIGNOFF PASS is signed off. While rows of the
 specification stand in `signoff/pending`, a whole run ends SIGNOFF OPEN.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the cells and runs the wake-up load step at the typical corner, printing its figures |
-| `make test` | netlists the cells, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` and prints the open items |
+| `make sim` | netlists the cells, draws the core and runs the wake-up load step at the typical corner, printing its figures |
+| `make test` | netlists the cells, draws the core, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` and prints the open items |
 
-`.ci/run` installs what the tests need and calls `make test`.
+`.ci/run` installs what the tests need and calls `make test`. Longer runs
+stay out of CI and their results are recorded:
+
+| Command | What it does | Recorded in |
+|---|---|---|
+| `make schematic-column` | every bench with the drawn cells as schematics | the results table below |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges | `doc/crossings.rst` |
+| `make mismatch-groups` | the mismatch run with one group's mismatch at a time | `doc/mismatch.rst` |
+| `make layout-images` | pictures of the drawn cells (with `PYTHON_EXE` set to a Python that has the klayout module) | `doc/images/` |
 
 ## Bench times
 
 Times are from the same CI run on 8 cores. Each run is one single-threaded
 ngspice process, and its wall time, taken from the file times of its run
-folder, bounds its CPU time. The whole spec check took 130 s of wall time,
-and the whole of `.ci/run` 133 s of wall time and 16 min 27 s of user CPU
-time.
+folder, bounds its CPU time. With the drawn core extracted a run takes eight
+to nine times as long as in the previous CI run, which simulated every cell
+as a schematic. The regulator's spec check took
+1,196 s of wall time and its planted fault 377 s, and the whole of `.ci/run`
+28 min 19 s of wall time and 173 min of user CPU time, so a 2-core machine
+needs about 90 minutes.
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
 |---|---|---|---|
-| mismatch | 30 | 177 | 7.2 |
-| trim | 3 | 153 | 57.9 |
-| load | 9 | 148 | 17.2 |
-| step | 9 | 146 | 17.5 |
-| startup | 12 | 128 | 11.7 |
-| line | 9 | 126 | 17.0 |
-| loop | 36 | 78 | 3.5 |
-| line_step | 3 | 17 | 5.6 |
-| psrr | 6 | 11 | 2.5 |
-| reference_start | 3 | 6 | 2.2 |
-| reference_loop | 3 | 6 | 2.0 |
-| iq | 1 | 5 | 5.1 |
-
-A startup run takes at most 11.7 s, against a planned 4 minutes a run.
+| startup | 32 | 2402 | 91.2 |
+| mismatch | 30 | 1473 | 72.9 |
+| trim | 3 | 1266 | 469.8 |
+| load | 9 | 1254 | 159.4 |
+| step | 9 | 1209 | 162.1 |
+| line | 9 | 1028 | 127.4 |
+| loop | 39 | 380 | 16.5 |
+| line_step | 3 | 112 | 38.4 |
+| psrr | 6 | 42 | 10.8 |
+| iq | 1 | 37 | 37.4 |
+| reference_loop | 3 | 11 | 3.8 |
+| reference_start | 3 | 9 | 3.8 |
+| bias_loop | 3 | 8 | 2.8 |
 
 ## Contents
 
@@ -123,7 +173,9 @@ A startup run takes at most 11.7 s, against a planned 4 minutes a run.
 |---|---|
 | `cells/` | leaf cells as xschem schematics; `trim_divider.sch` is typed out by `trim_divider.tcl` |
 | `spice/` | the two upper levels, `reference` and `bitreg`, in hand-written SPICE |
-| `benches/` | ngspice testbenches and the Python that computes their figures |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | porting note of the reference, design review, design notes |
+| `layout/` | `core.tcl`, the Magic script that draws error_amp, gate_buffer and pass_array |
+| `benches/` | ngspice testbenches, the shared operating-point check and the Python that computes their figures |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `studies/` | configurations of the runs kept out of CI (crossings, mismatch by group) |
+| `doc/` | porting note of the reference, design review, design notes, crossings, mismatch spread, layout pictures and their generator |
