@@ -23,7 +23,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=p6 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 0 30 0 0 {name=p7 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p8 sig_type=std_logic lab=vss}
-T {2.2 MOhm in all at tt: sense near 2.55 V at the nominal 1.2 uA, so the copy keeps 0.6 V or more across it at every corner} 30 -20 0 0 0.2 0.2 {}
+T {2.2 MOhm in all at tt: sense near 2.55 V at the nominal 1.2 uA, so the copy keeps 0.58 V or more across it at every corner} 30 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=RSB
 W=0.35
 L='250*xhigh'

@@ -21,7 +21,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=p156 sig_type=std_logic lab=ssin}
 C {devices/lab_pin.sym} 600 430 0 0 {name=p157 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 580 400 0 0 {name=p158 sig_type=std_logic lab=vss}
-T {soft start, 0.79 MOhm with C3 and C4: 10 us, fast enough for the band by 100 us at ss_cold, slow enough to keep the 1 uF overshoot inside it at tt} 560 450 0 0 0.2 0.2 {}
+T {soft start, 0.63 MOhm in res_high_po with C3 and C4: 8 us, fast enough for the 1% band by 80 us at ss_cold, slow enough to keep the 1 uF overshoot at tt inside it} 560 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C3 model=cap_mim_m3_1 W=25 L=25 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=p159 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 800 430 0 0 {name=p160 sig_type=std_logic lab=vss}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=p167 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 20 830 0 0 {name=p168 sig_type=std_logic lab=rpg}
 C {devices/lab_pin.sym} -20 800 0 0 {name=p169 sig_type=std_logic lab=rpg}
 C {devices/lab_pin.sym} 20 800 0 1 {name=p170 sig_type=std_logic lab=vin}
-T {replica: one pass finger, diode} -40 850 0 0 0.2 0.2 {}
+T {replica: one tenth of the pass array, diode} -40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 800 0 0 {name=M15
 W=150
 L=0.5
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 620 1170 0 0 {name=p198 sig_type=std_logic lab=ctop}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=p199 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=p200 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=p201 sig_type=std_logic lab=vin}
-T {comparator tail, half of M1: 1 uA} 560 1250 0 0 0.2 0.2 {}
+T {comparator tail, half of the error amplifier's bias diode: 1 uA} 560 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2000 0 0 {name=M41
 W=2
 L=0.5

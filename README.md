@@ -28,7 +28,7 @@ array are drawn in Magic and simulated extracted inside the regulator.
 
 ## Results
 
-The extracted column is the `spec/table.md` of the CI run of 2026-12-25
+The extracted column comes from the `spec/table.md` of the CI run of 2026-12-25
 (`.ci/run` in a clean clone with an empty HOME, which ran `signoff run` on
 every configuration in `signoff/`). In it the error amplifier, the gate
 buffer and the pass array are extracted from their layouts (capacitance
