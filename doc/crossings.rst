@@ -4,8 +4,8 @@ Crossings
 The signed-off corners pair slow devices with cold, low supply and high
 passives, and fast devices with hot, high supply and low passives. The runs
 below cross those ranges the other way, once, outside CI, with
-``studies/crossings.toml``, which adds the crossing corners to the locked
-limits and simulates the drawn core extracted and the rest on the schematic.
+``studies/crossings.toml``, which adds the crossing corners to the sign-off
+configuration and simulates the drawn core extracted and the rest on the schematic.
 Each corner carries its own ``xhigh``, the res_xhigh_po card's factor at its
 temperature and resistor corner (the formula is in the configuration).
 

@@ -284,6 +284,16 @@ Operating points voided by the resistor model
    nodesets, and the shared operating-point check skips the direct iteration
    (``option noopiter``). Both runs then converged at the first try.
 
+Phase margin at a crossing
+   With the drawn core extracted, the loop at fast devices with high
+   resistors and capacitors (3.6 V, 85 C, 10 mA, 100 nF, zero ESR) has 46.8
+   degrees (``make crossings``). The high resistor corner raises Rz and so
+   the mid-band gain, while the high capacitance corner lowers the ea and
+   mirror poles. Lowering Rz to 0.215 MOhm gives 52.0 degrees there but 49.4
+   degrees at slow devices with low passives, 0.1 mA and 1 uF, where the zero
+   then sits too close to the crossover. Mending both takes a Cc about 20%
+   larger, which was not done. The case is open in ``signoff/pending``.
+
 Trim settling check that could not fail
    The trim deck wrote the plateau's hold time where the post script expected
    the end of the check transient, so the check passed whatever the run did.
@@ -325,6 +335,13 @@ Stacked capacitor halves shorted
    LVS saw C1 shorted. The upper array is turned a quarter, with its end
    spacing raised to 1.6 um so the metal 4 contact clears the upper plate
    (cap2m.11).
+
+Cc array split round the amplifier
+   Splitting the 99 Cc units into a 9 by 10 block under the amplifier and two
+   short rows beside it cut the cell from 138,390 to 96,690 um2. The first
+   try left the bottom plate of one short-row unit unconnected, so LVS saw
+   two vin nets and the gain bench found no operating point. A metal 3 strip
+   along each short row's top now joins its vin plates.
 
 Row judged on a schematic load
    signoff refuses a row whose bench loads the drawn block with a cell that
