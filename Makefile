@@ -9,12 +9,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlist layout sim unit signoff test clean mismatch-groups crossings layout-images schematic-column
-all: netlist layout
+.PHONY: all netlist layout model sim unit signoff test clean mismatch-groups crossings layout-images schematic-column
+all: netlist layout model
 
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
+
+model: build/model/bitreg.osdi
+
+build/model/bitreg.osdi: model/bitreg.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # one script draws the core, a cell a run
 build/layout/%.gds: layout/core.tcl
@@ -34,10 +40,10 @@ build/netlist/%.spice: cells/%.sch
 sim: netlist layout
 	signoff sim signoff/bitreg.toml step --corner tt
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: netlist unit signoff

@@ -1,0 +1,409 @@
+"""Parameters of the regulator's Verilog-A model from block simulations."""
+
+import math
+import os
+import subprocess
+
+import numpy as np
+
+from waveform import MeasureError, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "model")
+OSDI = os.path.join(ROOT, "build", "model", "bitreg.osdi")
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+# operating point that the small-signal parts are taken at: the state before
+# the wake-up step
+LOAD_BEFORE_STEP = 0.1e-3
+
+# defaults of model/bitreg.va, for the records and the logic bench when no
+# corner is given
+DEFAULTS = {
+    "vref": 1.2242, "vin_on": 2.2, "tau_ref": 5e-6, "tau_ss": 4e-6,
+    "gm_ea": 60e-6, "isat_ea": 6e-6, "f_ea": 20e6, "go_ea": 30e-9,
+    "ea_mid": 1.5, "ea_low": 0.2, "ea_high": 0.2,
+    "rz": 235e3, "cc": 250e-12, "cea": 80e-15,
+    "ibias_sf": 55e-6, "ispec_sf": 20e-6, "vt_sf": 0.8, "n_sf": 1.3, "cpg": 4e-12,
+    "ispec_pass": 5e-3, "vt_pass": 0.9, "n_pass": 1.3, "lambda_pass": 0.05,
+    "ratio": 1.4703, "step": 0.0062, "rdiv": 180e3,
+}
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def ekv(vov, ispec, n, phit):
+    """Drain current of the interpolated weak-to-strong inversion law."""
+    u = np.asarray(vov, dtype=float) / (2 * n * phit)
+    return ispec * np.logaddexp(0, u) ** 2
+
+
+def fit_ekv(vsg, current, phit, low, high):
+    """Fit ispec, vt and n of ekv() to current against vsg.
+
+    Only points with low <= current <= high count, and the error is taken in
+    log current, so that weak and strong inversion weigh alike.
+    """
+    vsg = np.asarray(vsg, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = (current >= low) & (current <= high)
+    if keep.sum() < 8:
+        raise MeasureError(f"only {keep.sum()} points between {low:g} and {high:g} A")
+    vsg, log_current = vsg[keep], np.log(current[keep])
+
+    def best_ispec(vt, n):
+        shape = 2 * np.log(np.logaddexp(0, (vsg[None, :] - vt[:, None]) / (2 * n * phit)))
+        log_ispec = np.mean(log_current[None, :] - shape, axis=1)
+        error = np.mean((log_current[None, :] - shape - log_ispec[:, None]) ** 2, axis=1)
+        return log_ispec, error
+
+    best = None
+    for n in np.arange(1.0, 3.0, 0.01):
+        vt = np.arange(vsg.min() - 0.6, vsg.max() + 0.2, 0.002)
+        log_ispec, error = best_ispec(vt, n)
+        index = int(np.argmin(error))
+        if best is None or error[index] < best[0]:
+            best = (error[index], math.exp(log_ispec[index]), vt[index], n)
+    error, ispec, vt, n = best
+    if math.sqrt(error) > 0.2:
+        raise MeasureError(f"current law misfit of {100 * math.sqrt(error):.0f}% rms")
+    return {"ispec": ispec, "vt": float(vt), "n": float(n), "rms_log_error": math.sqrt(error)}
+
+
+def interpolate_at(x, y, x0):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not x.min() <= x0 <= x.max():
+        raise MeasureError(f"{x0:g} outside the sweep {x.min():g} to {x.max():g}")
+    order = np.argsort(x)
+    return float(np.interp(x0, x[order], y[order]))
+
+
+def fit_transfer(difference, sink, window=0.0101):
+    """Transconductance at zero input and the saturated current of the ota.
+
+    sink is the current drawn out of the output against the input difference;
+    it must rise with the difference and level off at both ends.
+    """
+    difference = np.asarray(difference, dtype=float)
+    sink = np.asarray(sink, dtype=float)
+    near = np.abs(difference) <= window
+    if near.sum() < 3:
+        raise MeasureError("too few points near zero input")
+    gm = float(np.polyfit(difference[near], sink[near], 1)[0])
+    if gm <= 0:
+        raise MeasureError(f"transconductance {gm:g} S is not positive: the input sense is swapped")
+    top, bottom = sink[difference.argmax()], sink[difference.argmin()]
+    isat = float(top - bottom) / 2
+    offset = float(top + bottom) / 2
+    if isat <= 0:
+        raise MeasureError("the output current does not saturate")
+    ends = np.abs(difference) >= 0.8 * np.abs(difference).max()
+    slope_at_ends = abs(np.polyfit(difference[ends & (difference > 0)], sink[ends & (difference > 0)], 1)[0])
+    if slope_at_ends > 0.1 * gm:
+        raise MeasureError("the output current has not levelled off at the end of the sweep")
+    return {"gm": gm, "isat": isat, "offset": offset}
+
+
+def fit_output(level, sink_zero, sink_high, sink_low, window, vdd):
+    """Output conductance, balance level and swing limits of the ota.
+
+    sink_zero is taken with zero input, sink_high with the input driving the
+    output down (sinking) and sink_low driving it up (sourcing, negative
+    sink). Window is the range of output levels the regulator uses.
+    """
+    level = np.asarray(level, dtype=float)
+    sink_zero = np.asarray(sink_zero, dtype=float)
+    inside = (level >= window[0]) & (level <= window[1])
+    if inside.sum() < 3:
+        raise MeasureError("too few points in the output window")
+    go, intercept = np.polyfit(level[inside], sink_zero[inside], 1)
+    if go <= 0:
+        raise MeasureError(f"output conductance {go:g} S is not positive")
+    mid = -intercept / go
+
+    def edge(current, sign):
+        current = sign * np.asarray(current, dtype=float)
+        full = np.median(current[inside])
+        if full <= 0:
+            raise MeasureError("saturated current has the wrong sign")
+        # where the current holds up to the end of the sweep, the swing
+        # reaches that end
+        below = np.nonzero(current < full / 2)[0]
+        if sign > 0:
+            below = below[level[below] < window[0]]
+            return float(level[below.max()] if below.size else level.min())
+        below = below[level[below] > window[1]]
+        return float(level[below.min()] if below.size else level.max())
+
+    low = edge(sink_high, 1)
+    high = vdd - edge(sink_low, -1)
+    return {"go": float(go), "mid": float(mid), "low": low, "high": high}
+
+
+def fit_admittance(freq, real, imag):
+    """Cc, Rz, the output conductance and C at ea from the admittance of ea.
+
+    The node sees go + jwCea + 1/(Rz + 1/jwCc): Cc from the lowest frequency,
+    Rz from the real part two decades above the zero, Cea from what is left
+    of the imaginary part at the highest frequency.
+    """
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    omega = 2 * np.pi * freq
+    cc = float(admittance.imag[0] / omega[0])
+    if cc <= 0:
+        raise MeasureError("the admittance of ea is not capacitive at low frequency")
+    go_low = float(admittance.real[0])
+    # rz from where the rz-cc branch is resistive
+    rz_guess = None
+    for index in range(len(freq)):
+        real_part = admittance.real[index]
+        if real_part > 0 and omega[index] * cc / real_part > 100:
+            rz_guess = 1 / (real_part - go_low)
+            break
+    if rz_guess is None or rz_guess <= 0:
+        raise MeasureError("no frequency where the rz-cc branch is resistive")
+    rz = float(rz_guess)
+    top = len(freq) - 1
+    branch = 1 / (rz + 1 / (1j * omega[top] * cc))
+    cea = float((admittance.imag[top] - branch.imag) / omega[top])
+    if cea <= 0:
+        raise MeasureError("no capacitance left at ea")
+    return {"cc": cc, "rz": rz, "go": go_low, "cea": cea}
+
+
+def fit_pole(freq, real, imag):
+    """Dc transconductance and its pole from the phase lag near 30 degrees."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    gm = float(gain.real[0])
+    if gm <= 0:
+        raise MeasureError("transconductance is not positive at low frequency")
+    lag = -np.angle(gain)
+    if lag.max() < math.radians(30):
+        raise MeasureError("the transconductance lags less than 30 degrees in the sweep")
+    index = int(np.nonzero(lag >= math.radians(30))[0][0])
+    pole = float(freq[index] / math.tan(lag[index]))
+    return {"gm": gm, "pole": pole}
+
+
+def fit_capacitance(freq, imag, at):
+    """Capacitance of a node from the imaginary part of its admittance."""
+    value = interpolate_at(freq, imag, at) / (2 * np.pi * at)
+    if value <= 0:
+        raise MeasureError("the node is not capacitive")
+    return value
+
+
+def fit_divider(codes, ratios):
+    """Ratio vout/fb at the mid code and its relative step per code."""
+    codes = np.asarray(codes, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if sorted(codes.tolist()) != list(range(-8, 8)):
+        raise MeasureError("the divider needs every code from -8 to +7")
+    slope, intercept = np.polyfit(codes, ratios, 1)
+    if slope <= 0:
+        raise MeasureError("the ratio falls with the code")
+    return {"ratio": float(intercept), "step": float(slope / intercept)}
+
+
+def crossing(time, value, level):
+    """First time the waveform rises through level, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = np.nonzero(value >= level)[0]
+    if not above.size or above[0] == 0:
+        raise MeasureError(f"the waveform never rises through {level:g}")
+    k = above[0]
+    return float(time[k - 1] + (level - value[k - 1]) * (time[k] - time[k - 1]) / (value[k] - value[k - 1]))
+
+
+def fit_reference_start(time, vin, vref, final):
+    """Supply level at which the reference comes up and its time constant.
+
+    The model takes the reference as final * on(vin) through one pole, so
+    vin_on is the supply when vref passes half its final value and tau the
+    time from half to 90% over ln 5.
+    """
+    half = crossing(time, vref, 0.5 * final)
+    ninety = crossing(time, vref, 0.9 * final)
+    tau = (ninety - half) / math.log(5)
+    if tau <= 0:
+        raise MeasureError("the reference does not rise")
+    return {"vin_on": interpolate_at(time, vin, half), "tau": tau}
+
+
+def run_ngspice(deck_name, folder, values, extra=""):
+    """Write one of the fitting decks into folder with its tokens filled in and run it."""
+    with open(os.path.join(DECKS, deck_name)) as handle:
+        text = handle.read()
+    for token, value in values.items():
+        text = text.replace(token, value)
+    text = text.replace("$EXTRA", extra)
+    path = os.path.join(folder, deck_name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = path[:-3] + ".log"
+    environment = dict(os.environ, ROOT=ROOT)
+    result = subprocess.run(["ngspice", "-b", "-o", log, deck_name], cwd=folder, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    with open(log) as handle:
+        output = handle.read()
+    bad = [line for line in output.splitlines()
+           if line.lower().lstrip().startswith("error") or "error:" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise MeasureError(f"{deck_name} failed: {'; '.join(bad[:3]) or result.returncode}")
+    return output
+
+
+def read_columns(path, columns):
+    scale, data = read_wrdata(path, columns)
+    data = {name: np.asarray(value) for name, value in data.items()}
+    return np.asarray(scale), data
+
+
+def read_bias(path, low=1.1, high=1.35):
+    """vref and the two bias sink currents from the operating point of the core."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        words = handle.read().split()
+    if len(words) != 5 or words[0] != "reference":
+        raise MeasureError(f"{path}: unparsed")
+    try:
+        vref, hold, sink_ea, sink_buf = (float(word) for word in words[1:])
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed") from None
+    if not low < vref < high or hold > 0.4:
+        raise MeasureError(f"{path}: the reference is not in its working state (vref {vref:.3f} V, hold {hold:.2f} V)")
+    if sink_ea <= 0 or sink_buf <= 0:
+        raise MeasureError(f"{path}: a bias current is not a sink")
+    return vref, sink_ea, sink_buf
+
+
+REFERENCE_BIAS = """xref vin 0 vref ibias_ea_ref ibias_buf_ref hold vref bias_gate bias_gate reference
+vsense_ea ibias_ea ibias_ea_ref 0
+vsense_buf ibias_buf ibias_buf_ref 0
+* res_xhigh_po can give a false operating point, so the search starts from
+* the working state
+.nodeset v(vref)=1.22 v(hold)=0 v(xref.na)=0.7 v(xref.nb)=0.7 v(xref.xcore.e2)=0.64
++ v(xref.xstart.nkr)=1.22 v(xref.xstart.nkr2)=0.75
+"""
+
+
+def reference_bias(folder, values):
+    """Operating point of the reference loaded by the opened core.
+
+    The sweeps then bias the core from sources at these values, because
+    under hspice compatibility every sweep point with res_xhigh_po in the
+    circuit falls back to gmin stepping, which made one corner's fit take
+    ten minutes.
+    """
+    with open(os.path.join(folder, "bias.inc"), "w") as handle:
+        handle.write(REFERENCE_BIAS)
+    for gmin in ("1e-10", "1e-9"):
+        run_ngspice("core_op.sp", folder, {**values, "$GMIN": gmin})
+        try:
+            vref, sink_ea, sink_buf = read_bias(os.path.join(folder, "core_op.txt"))
+            break
+        except MeasureError as problem:
+            failure = problem
+    else:
+        raise failure
+    with open(os.path.join(folder, "bias.inc"), "w") as handle:
+        handle.write(f"vvref vref 0 {vref:.6f}\nvhold hold 0 0\n"
+                     f"isink_ea ibias_ea 0 {sink_ea:.6e}\nisink_buf ibias_buf 0 {sink_buf:.6e}\n")
+    return vref
+
+
+def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
+    """Every model parameter at one corner, from the block decks run in folder."""
+    os.makedirs(folder, exist_ok=True)
+    phit = thermal_voltage(temp)
+    values = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$ROOT": ROOT,
+              "$TOP": f"{vdd - 0.05:.3f}"}
+    params = {}
+
+    # follower and pass array against the pass gate, ea where a 1 mA pass
+    # gate would put it
+    with open(os.path.join(folder, "levels.inc"), "w") as handle:
+        handle.write(f".param ea_level={vdd - 2.0:.3f} pg_level={vdd - 1.0:.3f}\n")
+    params["vref"] = reference_bias(folder, values)
+    run_ngspice("core_dc.sp", folder, values)
+    pg, near = read_columns(os.path.join(folder, "core_dc_near.txt"), ["pass", "follower"])
+    _, far = read_columns(os.path.join(folder, "core_dc_far.txt"), ["pass"])
+    vsg_pass = vdd - pg
+    law = fit_ekv(vsg_pass, near["pass"], phit, 1e-6, 30e-3)
+    params.update(ispec_pass=law["ispec"], vt_pass=law["vt"], n_pass=law["n"])
+    ratio = interpolate_at(vsg_pass, far["pass"] / near["pass"], law["vt"] + 0.2)
+    vsd_near, vsd_far = vdd - 1.8, vdd - 1.6
+    params["lambda_pass"] = max(0.0, (ratio - 1) / (vsd_far - ratio * vsd_near))
+
+    ea_guess = vdd - 2.0
+    ibias = -float(np.median(near["follower"][(pg - ea_guess) < 0.1]))
+    if ibias <= 0:
+        raise MeasureError("the follower bias current is not positive")
+    params["ibias_sf"] = ibias
+    follower = fit_ekv(pg - ea_guess, near["follower"] + ibias, phit, 0.2 * ibias, 40 * ibias)
+    params.update(ispec_sf=follower["ispec"], vt_sf=follower["vt"], n_sf=follower["n"])
+
+    # operating levels before the wake-up step
+    vsg_before = law["vt"] + 2 * law["n"] * phit * math.log(math.expm1(math.sqrt(LOAD_BEFORE_STEP / law["ispec"])))
+    pg_level = vdd - vsg_before
+    vsg_follower = follower["vt"] + 2 * follower["n"] * phit * math.log(math.expm1(math.sqrt(ibias / follower["ispec"])))
+    ea_level = pg_level - vsg_follower
+    with open(os.path.join(folder, "levels.inc"), "w") as handle:
+        handle.write(f".param ea_level={ea_level:.4f} pg_level={pg_level:.4f}\n")
+    params["_pg_level"], params["_ea_level"] = pg_level, ea_level
+
+    # error amplifier and pass gate node
+    run_ngspice("core_ea.sp", folder, values)
+    _, transfer = read_columns(os.path.join(folder, "ea_transfer.txt"), ["difference", "sink"])
+    ota = fit_transfer(transfer["difference"], transfer["sink"])
+    params.update(gm_ea=ota["gm"], isat_ea=ota["isat"])
+    level, zero = read_columns(os.path.join(folder, "ea_output_zero.txt"), ["sink"])
+    _, sinking = read_columns(os.path.join(folder, "ea_output_sink.txt"), ["sink"])
+    _, sourcing = read_columns(os.path.join(folder, "ea_output_source.txt"), ["sink"])
+    output = fit_output(level, zero["sink"], sinking["sink"], sourcing["sink"],
+                        (ea_level - 0.4, ea_level + 0.4), vdd)
+    params.update(go_ea=output["go"], ea_mid=output["mid"], ea_low=output["low"], ea_high=output["high"])
+    freq, admittance = read_columns(os.path.join(folder, "ea_admittance.txt"), ["yr", "yi"])
+    network = fit_admittance(freq, admittance["yr"], admittance["yi"])
+    params.update(rz=network["rz"], cc=network["cc"], cea=network["cea"])
+    freq, gain = read_columns(os.path.join(folder, "ea_transconductance.txt"), ["gr", "gi"])
+    params["f_ea"] = fit_pole(freq, gain["gr"], gain["gi"])["pole"]
+    freq, node = read_columns(os.path.join(folder, "pg_admittance.txt"), ["yr", "yi"])
+    params["cpg"] = fit_capacitance(freq, node["yi"], 1e6)
+
+    # divider
+    runs = []
+    for code in range(-8, 8):
+        word = code & 15
+        for bit in range(4):
+            runs.append(f"alter vtrim{bit} dc = {vcore if word >> bit & 1 else 0}")
+        runs.append("op")
+        runs.append(f"echo {code} $&v(fb) $&i(vdrive) >> divider.txt")
+    run_ngspice("divider.sp", folder, {**values, "$CODE_RUNS": "\n".join(runs)})
+    table = np.loadtxt(os.path.join(folder, "divider.txt"), skiprows=1, ndmin=2)
+    if table.shape != (16, 3):
+        raise MeasureError("divider.txt: expected 16 codes")
+    divider = fit_divider(table[:, 0], 1.8 / table[:, 1])
+    params.update(ratio=divider["ratio"], step=divider["step"])
+    params["rdiv"] = float(1.8 / np.median(np.abs(table[:, 2])))
+
+    # reference start-up
+    run_ngspice("reference_start.sp", folder, values)
+    time, start = read_columns(os.path.join(folder, "reference_start.txt"), ["v(vin)", "v(vref)", "v(hold)"])
+    reference = fit_reference_start(time, start["v(vin)"], start["v(vref)"], params["vref"])
+    params.update(vin_on=reference["vin_on"], tau_ref=reference["tau"])
+    params["tau_ss"] = DEFAULTS["tau_ss"]
+    return params
+
+
+def model_card(params, name):
+    """A .model line for bitreg_model with every parameter of the model."""
+    fields = [f"{key}={value:.6g}" for key, value in sorted(params.items()) if not key.startswith("_")]
+    return f".model {name} bitreg_model (\n+ " + "\n+ ".join(fields) + ")"

@@ -1,0 +1,224 @@
+import math
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+import model_fit
+from model import read_line, undershoot_error_pct
+from waveform import MeasureError
+
+PHIT = model_fit.thermal_voltage(27)
+
+
+def room(u):
+    return 0.5 * (1 + np.tanh(u / 0.05))
+
+
+def test_ekv_fit_recovers_a_known_law():
+    vsg = np.arange(0.2, 1.6, 0.05)
+    current = model_fit.ekv(vsg - 0.95, 5e-3, 1.6, PHIT)
+    law = model_fit.fit_ekv(vsg, current, PHIT, 1e-6, 30e-3)
+    assert law["vt"] == pytest.approx(0.95, abs=0.005)
+    assert law["n"] == pytest.approx(1.6, abs=0.02)
+    assert law["ispec"] == pytest.approx(5e-3, rel=0.05)
+
+
+def test_ekv_fit_needs_points_in_range():
+    vsg = np.arange(0.2, 0.5, 0.05)
+    with pytest.raises(MeasureError):
+        model_fit.fit_ekv(vsg, np.full(vsg.shape, 1e-9), PHIT, 1e-6, 30e-3)
+
+
+def test_ekv_fit_refuses_a_curve_it_cannot_follow():
+    vsg = np.arange(0.2, 1.6, 0.05)
+    current = np.where(vsg > 0.9, 1e-2, 1e-5)
+    with pytest.raises(MeasureError):
+        model_fit.fit_ekv(vsg, current, PHIT, 1e-6, 30e-3)
+
+
+def test_transfer_gives_gm_and_saturation():
+    difference = np.arange(-0.3, 0.3001, 0.005)
+    sink = 7e-6 * np.tanh(70e-6 * difference / 7e-6) + 2e-8
+    ota = model_fit.fit_transfer(difference, sink)
+    assert ota["gm"] == pytest.approx(70e-6, rel=0.02)
+    assert ota["isat"] == pytest.approx(7e-6, rel=0.02)
+    assert ota["offset"] == pytest.approx(2e-8, abs=5e-9)
+
+
+def test_transfer_with_the_input_sense_swapped_fails():
+    difference = np.arange(-0.3, 0.3001, 0.005)
+    with pytest.raises(MeasureError):
+        model_fit.fit_transfer(difference, -7e-6 * np.tanh(10 * difference))
+
+
+def test_transfer_that_never_saturates_fails():
+    difference = np.arange(-0.3, 0.3001, 0.005)
+    with pytest.raises(MeasureError):
+        model_fit.fit_transfer(difference, 70e-6 * difference)
+
+
+def test_output_limits_are_told_apart():
+    vdd = 3.3
+    level = np.arange(0.05, 3.25, 0.01)
+    zero = 20e-9 * (level - 0.8)
+    sinking = 7e-6 * room(level - 0.15)
+    sourcing = -7e-6 * room(vdd - level - 0.3)
+    output = model_fit.fit_output(level, zero, sinking, sourcing, (1.1, 1.9), vdd)
+    assert output["go"] == pytest.approx(20e-9, rel=0.01)
+    assert output["mid"] == pytest.approx(0.8, abs=0.01)
+    assert output["low"] == pytest.approx(0.15, abs=0.02)
+    assert output["high"] == pytest.approx(0.3, abs=0.02)
+
+    swapped = model_fit.fit_output(level, zero, 7e-6 * room(level - 0.3),
+                                   -7e-6 * room(vdd - level - 0.15), (1.1, 1.9), vdd)
+    assert swapped["low"] == pytest.approx(0.3, abs=0.02)
+    assert swapped["high"] == pytest.approx(0.15, abs=0.02)
+
+
+def test_output_with_the_saturation_sign_swapped_fails():
+    level = np.arange(0.05, 3.25, 0.01)
+    zero = 20e-9 * (level - 0.8)
+    with pytest.raises(MeasureError):
+        model_fit.fit_output(level, zero, -7e-6 * room(level - 0.15),
+                             7e-6 * room(3.3 - level - 0.3), (1.1, 1.9), 3.3)
+
+
+def admittance(freq, cc, rz, go, cea):
+    omega = 2j * np.pi * freq
+    return go + omega * cea + 1 / (rz + 1 / (omega * cc))
+
+
+def test_admittance_gives_the_rz_cc_network():
+    freq = 10 ** np.arange(0, 9.01, 0.05)
+    value = admittance(freq, 250e-12, 235e3, 20e-9, 100e-15)
+    network = model_fit.fit_admittance(freq, value.real, value.imag)
+    assert network["cc"] == pytest.approx(250e-12, rel=0.02)
+    assert network["rz"] == pytest.approx(235e3, rel=0.02)
+    assert network["cea"] == pytest.approx(100e-15, rel=0.05)
+
+
+def test_admittance_without_capacitance_fails():
+    freq = 10 ** np.arange(0, 9.01, 0.05)
+    with pytest.raises(MeasureError):
+        model_fit.fit_admittance(freq, np.full(freq.shape, 1e-6), np.zeros(freq.shape))
+
+
+def test_pole_of_the_transconductance():
+    freq = 10 ** np.arange(3, 9.01, 0.05)
+    gain = 70e-6 / (1 + 1j * freq / 8e6)
+    fit = model_fit.fit_pole(freq, gain.real, gain.imag)
+    assert fit["gm"] == pytest.approx(70e-6, rel=0.01)
+    assert fit["pole"] == pytest.approx(8e6, rel=0.03)
+
+
+def test_pole_beyond_the_sweep_fails():
+    freq = 10 ** np.arange(3, 6.01, 0.05)
+    gain = 70e-6 / (1 + 1j * freq / 8e6)
+    with pytest.raises(MeasureError):
+        model_fit.fit_pole(freq, gain.real, gain.imag)
+
+
+def test_capacitance_of_a_node():
+    freq = 10 ** np.arange(4, 8.01, 0.05)
+    imag = 2 * np.pi * freq * 7.5e-12
+    assert model_fit.fit_capacitance(freq, imag, 1e6) == pytest.approx(7.5e-12, rel=0.01)
+    with pytest.raises(MeasureError):
+        model_fit.fit_capacitance(freq, -imag, 1e6)
+
+
+def test_divider_ratio_and_step():
+    codes = np.arange(-8, 8)
+    fit = model_fit.fit_divider(codes, 1.47 * (1 + 0.0062 * codes))
+    assert fit["ratio"] == pytest.approx(1.47, rel=1e-6)
+    assert fit["step"] == pytest.approx(0.0062, rel=1e-4)
+
+
+def test_divider_needs_every_code_and_a_rising_ratio():
+    codes = np.arange(-8, 7)
+    with pytest.raises(MeasureError):
+        model_fit.fit_divider(codes, 1.47 * (1 + 0.0062 * codes))
+    codes = np.arange(-8, 8)
+    with pytest.raises(MeasureError):
+        model_fit.fit_divider(codes, 1.47 * (1 - 0.0062 * codes))
+
+
+def test_reference_start_time_constant():
+    time = np.arange(0, 100e-6, 0.05e-6)
+    vin = np.minimum(time / 10e-6, 1) * 3.3
+    start = 2e-6
+    vref = np.where(time > start, 1.2 * (1 - np.exp(-(time - start) / 4e-6)), 0)
+    reference = model_fit.fit_reference_start(time, vin, vref, 1.2)
+    assert reference["tau"] == pytest.approx(4e-6, rel=0.02)
+    assert reference["vin_on"] == pytest.approx(3.3 * (start + 4e-6 * math.log(2)) / 10e-6, rel=0.02)
+
+
+def test_reference_that_never_rises_fails():
+    time = np.arange(0, 100e-6, 0.05e-6)
+    with pytest.raises(MeasureError):
+        model_fit.fit_reference_start(time, time * 0, time * 0, 1.2)
+
+
+def test_undershoot_error_is_a_magnitude_against_the_transistors():
+    assert undershoot_error_pct(23.0, 25.0) == pytest.approx(8.0)
+    assert undershoot_error_pct(25.0, 23.0) == pytest.approx(8.6957, rel=1e-4)
+    with pytest.raises(MeasureError):
+        undershoot_error_pct(-1.0, 25.0)
+
+
+def test_result_lines(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("model 1.80041 1.77721\n")
+    assert read_line(str(good), "model", 2) == [1.80041, 1.77721]
+    failed = tmp_path / "failed.txt"
+    failed.write_text("model 1.80041 $&vout_low\n")
+    with pytest.raises(MeasureError):
+        read_line(str(failed), "model", 2)
+    with pytest.raises(MeasureError):
+        read_line(str(tmp_path / "missing.txt"), "model", 2)
+    with pytest.raises(MeasureError):
+        read_line(str(good), "transistor", 2)
+
+
+def test_model_settles_on_its_divider_law(tmp_path):
+    assert os.path.isfile(model_fit.OSDI), "make model first"
+    params = dict(model_fit.DEFAULTS)
+    (tmp_path / "card.inc").write_text(model_fit.model_card(params, "bitreg_fit") + "\n")
+    deck = f"""model settled output at two codes
+.control
+pre_osdi {model_fit.OSDI}
+.endc
+.include card.inc
+vsupply vin 0 3.3
+nreg vin vout 0 trim0 trim1 trim2 trim3 bitreg_fit
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+iload vout 0 1m
+.nodeset v(vout)=1.8
+.control
+op
+echo "mid $&v(vout)" > codes.txt
+alter vtrim3 dc = 1.8
+op
+echo "low $&v(vout)" >> codes.txt
+.endc
+.end
+"""
+    (tmp_path / "codes.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "codes.sp"], cwd=tmp_path, check=True, capture_output=True)
+    values = dict(line.split() for line in (tmp_path / "codes.txt").read_text().splitlines())
+    expected = params["vref"] * params["ratio"]
+    assert float(values["mid"]) == pytest.approx(expected, rel=2e-3)
+    assert float(values["low"]) == pytest.approx(expected * (1 - 8 * params["step"]), rel=2e-3)
+
+
+def test_output_that_swings_to_the_ends_of_the_sweep():
+    level = np.arange(0.05, 3.25, 0.01)
+    zero = 20e-9 * (level - 0.8)
+    output = model_fit.fit_output(level, zero, np.full(level.shape, 2e-6),
+                                  np.full(level.shape, -2e-6), (1.1, 1.9), 3.3)
+    assert output["low"] == pytest.approx(0.05)
+    assert output["high"] == pytest.approx(3.3 - 3.24)
