@@ -40,6 +40,12 @@ def ekv(vov, ispec, n, phit):
     return ispec * np.logaddexp(0, u) ** 2
 
 
+def ekv_slope(current, ispec, n, phit):
+    """Transconductance of the ekv() law where it carries current."""
+    root = math.sqrt(current / ispec)
+    return 2 * ispec * root * (-math.expm1(-root)) / (2 * n * phit)
+
+
 def fit_ekv(vsg, current, phit, low, high):
     """Fit ispec, vt and n of ekv() to current against vsg.
 
@@ -355,6 +361,7 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
     pg_level = vdd - vsg_before
     vsg_follower = follower["vt"] + 2 * follower["n"] * phit * math.log(math.expm1(math.sqrt(ibias / follower["ispec"])))
     ea_level = pg_level - vsg_follower
+    params["_gm_sf"] = ekv_slope(ibias, follower["ispec"], follower["n"], phit)
     with open(os.path.join(folder, "levels.inc"), "w") as handle:
         handle.write(f".param ea_level={ea_level:.4f} pg_level={pg_level:.4f}\n")
     params["_pg_level"], params["_ea_level"] = pg_level, ea_level

@@ -222,3 +222,12 @@ def test_output_that_swings_to_the_ends_of_the_sweep():
                                   np.full(level.shape, -2e-6), (1.1, 1.9), 3.3)
     assert output["low"] == pytest.approx(0.05)
     assert output["high"] == pytest.approx(3.3 - 3.24)
+
+
+def test_ekv_slope_matches_the_derivative():
+    phit = PHIT
+    for vov in (-0.2, 0.0, 0.5):
+        current = float(model_fit.ekv(vov, 20e-6, 1.3, phit))
+        step = 1e-6
+        slope = float(model_fit.ekv(vov + step, 20e-6, 1.3, phit) - model_fit.ekv(vov - step, 20e-6, 1.3, phit)) / (2 * step)
+        assert model_fit.ekv_slope(current, 20e-6, 1.3, phit) == pytest.approx(slope, rel=1e-4)
