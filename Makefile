@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlist layout model sim unit signoff test clean mismatch-groups crossings layout-images schematic-column
+.PHONY: all netlist layout model rtl flow sim unit signoff test clean mismatch-groups crossings layout-images schematic-column datasheet-plots model-records model-column trim-settle
 all: netlist layout model
 
 netlist: $(NETLISTS)
@@ -36,6 +36,16 @@ build/netlist/%.spice: cells/%.sch
 	@if grep -iE 'warning|error' $(@D)/$*.log; then rm -f $@; false; fi
 	@test -s $@
 
+# lint of the trim-search logic and its testbenches
+rtl:
+	verilator --lint-only -Wall rtl/trim_search.sv
+	verilator --lint-only -Wall --top-module trim_logic_top rtl/trim_search.sv benches/trim_logic_top.sv
+	iverilog -g2012 -o /dev/null rtl/trim_search.sv benches/trim_reset_tb.sv
+
+# stock OpenROAD flow of the trim-search logic, into build/flow
+flow:
+	tclsh flow/trim_flow.tcl
+
 # wake-up load step at the typical corner
 sim: netlist layout
 	signoff sim signoff/bitreg.toml step --corner tt
@@ -46,7 +56,7 @@ unit: model
 signoff: netlist layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlist unit signoff
+test: netlist rtl unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -92,6 +102,25 @@ layout-images: layout
 
 # the schematic column of the README's results, every bench with the drawn
 # cells as schematics; spec/table.md in the out folder holds the figures
-BENCHES := trim step load line startup mismatch loop line_step psrr iq reference_start reference_loop bias_loop
+BENCHES := trim step model load line startup mismatch loop line_step psrr iq reference_start reference_loop bias_loop
 schematic-column: netlist
 	signoff sim signoff/bitreg.toml $(BENCHES) --schematic --out build/signoff/schematic
+
+# curves of the datasheet, with the drawn core extracted; the pictures are committed
+datasheet-plots: netlist layout model
+	$(PYTHON) doc/plot_datasheet.py
+
+# load-step trains and line steps on the model fitted at each corner, with one
+# transistor train at tt; the figures are in doc/model_records.rst
+model-records: netlist layout model
+	signoff sim studies/model_records.toml records --corner tt,ss_cold,ff_hot --out build/records -j 2
+	$(PYTHON) doc/plot_datasheet.py model_train
+
+# the rows that the model describes, from the model fitted at each corner,
+# for the model column of the datasheet
+model-column: netlist layout model
+	signoff sim studies/model_column.toml model_column --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/model_column
+
+# a -8 trim step at 0.1 mA and 1 uF, model against transistors
+trim-settle: netlist layout model
+	signoff sim studies/trim_settle.toml trim_settle --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/trim_settle

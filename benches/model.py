@@ -11,7 +11,7 @@ from waveform import MeasureError
 SHOWN = {
     "gm_ea": ("gm_ea_us", 1e6), "isat_ea": ("isat_ea_ua", 1e6), "f_ea": ("f_ea_mhz", 1e-6),
     "rz": ("rz_kohm", 1e-3), "cc": ("cc_pf", 1e12), "cea": ("cea_ff", 1e15),
-    "ibias_sf": ("ibias_sf_ua", 1e6), "_gm_sf": ("gm_sf_ms", 1e3), "cpg": ("cpg_pf", 1e12),
+    "_ibias_sf": ("ibias_sf_ua", 1e6), "_gm_sf": ("gm_sf_ms", 1e3), "cpg": ("cpg_pf", 1e12),
     "vt_pass": ("vt_pass_v", 1), "n_pass": ("n_pass", 1), "vref": ("vref_v", 1),
 }
 

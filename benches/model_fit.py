@@ -24,7 +24,7 @@ DEFAULTS = {
     "gm_ea": 60e-6, "isat_ea": 6e-6, "f_ea": 20e6, "go_ea": 30e-9,
     "ea_mid": 1.5, "ea_low": 0.2, "ea_high": 0.2,
     "rz": 235e3, "cc": 250e-12, "cea": 80e-15,
-    "ibias_sf": 55e-6, "ispec_sf": 20e-6, "vt_sf": 0.8, "n_sf": 1.3, "cpg": 4e-12,
+    "ibias_sf": 55e-6, "go_sf": 0.2e-6, "ispec_sf": 20e-6, "vt_sf": 0.8, "n_sf": 1.3, "cpg": 4e-12,
     "ispec_pass": 5e-3, "vt_pass": 0.9, "n_pass": 1.3, "lambda_pass": 0.05,
     "ratio": 1.4703, "step": 0.0062, "rdiv": 180e3,
 }
@@ -242,13 +242,14 @@ def fit_reference_start(time, vin, vref, final):
     return {"vin_on": interpolate_at(time, vin, half), "tau": tau}
 
 
-def run_ngspice(deck_name, folder, values, extra=""):
-    """Write one of the fitting decks into folder with its tokens filled in and run it."""
+def run_ngspice(deck_name, folder, values):
+    """Write a deck (one of the fitting decks, or a path) into folder with
+    its tokens filled in and run it."""
     with open(os.path.join(DECKS, deck_name)) as handle:
         text = handle.read()
+    deck_name = os.path.basename(deck_name)
     for token, value in values.items():
         text = text.replace(token, value)
-    text = text.replace("$EXTRA", extra)
     path = os.path.join(folder, deck_name)
     with open(path, "w") as handle:
         handle.write(text)
@@ -348,20 +349,27 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
     vsd_near, vsd_far = vdd - 1.8, vdd - 1.6
     params["lambda_pass"] = max(0.0, (ratio - 1) / (vsd_far - ratio * vsd_near))
 
+    # bias source from vin, read where the follower is off
     ea_guess = vdd - 2.0
-    ibias = -float(np.median(near["follower"][(pg - ea_guess) < 0.1]))
-    if ibias <= 0:
-        raise MeasureError("the follower bias current is not positive")
-    params["ibias_sf"] = ibias
-    follower = fit_ekv(pg - ea_guess, near["follower"] + ibias, phit, 0.2 * ibias, 40 * ibias)
+    off = (pg - ea_guess) < 0.1
+    if off.sum() < 4:
+        raise MeasureError("too few points with the follower off")
+    go_sf, ibias0 = np.polyfit(vdd - pg[off], -near["follower"][off], 1)
+    if ibias0 <= 0 or go_sf < 0:
+        raise MeasureError("the follower bias source does not source current")
+    params["ibias_sf"], params["go_sf"] = float(ibias0), float(go_sf)
+    bias = ibias0 + go_sf * (vdd - pg)
+    follower = fit_ekv(pg - ea_guess, near["follower"] + bias, phit, 0.1 * ibias0, 40 * ibias0)
     params.update(ispec_sf=follower["ispec"], vt_sf=follower["vt"], n_sf=follower["n"])
 
     # operating levels before the wake-up step
     vsg_before = law["vt"] + 2 * law["n"] * phit * math.log(math.expm1(math.sqrt(LOAD_BEFORE_STEP / law["ispec"])))
     pg_level = vdd - vsg_before
+    ibias = ibias0 + go_sf * vsg_before
     vsg_follower = follower["vt"] + 2 * follower["n"] * phit * math.log(math.expm1(math.sqrt(ibias / follower["ispec"])))
     ea_level = pg_level - vsg_follower
     params["_gm_sf"] = ekv_slope(ibias, follower["ispec"], follower["n"], phit)
+    params["_ibias_sf"] = ibias
     with open(os.path.join(folder, "levels.inc"), "w") as handle:
         handle.write(f".param ea_level={ea_level:.4f} pg_level={pg_level:.4f}\n")
     params["_pg_level"], params["_ea_level"] = pg_level, ea_level

@@ -348,3 +348,84 @@ Row judged on a schematic load
    has no layout. The gate buffer's and the error amplifier's configurations
    therefore list their load cells with their own layouts, which those runs
    check and extract as well.
+
+Model
+-----
+
+Figures in this section come from ``signoff sim`` runs of the ``model``
+bench and the studies beside it, with the drawn cells extracted.
+
+False reference state in the fitting decks
+   The first fitting deck put the reference in the opened core with the
+   nodesets of the regulator benches. Under signoff's HSPICE compatibility
+   mode the operating point landed at vref = 4.73 V with a res_xhigh_po body
+   node at -1.8e9 V, while the same deck without the mode found 1.2243 V.
+   The operating point is now searched with gmin at 1e-10 S (1e-9 S on a
+   second try), which moves vref by about 40 uV.
+
+Ten minutes a corner for the DC sweeps
+   With the reference in the deck every point of a DC sweep fell back to gmin
+   stepping, so one fit took 7 minutes at tt and about 10 at ss_cold. The
+   reference now runs once, for its operating point with the core as its
+   load, and the sweeps bias the core from sources at the measured vref and
+   bias currents. The fit takes about 25 s at tt with the same results
+   (gm_ea 71.9 uS, Rz 234.8 kOhm, Cc 261.7 pF).
+
+Model operating point lost at the pass gate
+   The follower's bias source was a saturated tanh of VIN - pg with no
+   output conductance, so with the follower off the pass gate node had no DC
+   path and the operating point was singular. At ff_hot with a 10 mA load
+   every code failed. The bias source now has the output conductance fitted
+   from the same sweep (1.9 uS at ff_hot), and the study decks load VOUT
+   with the benches' load law instead of an ideal current source.
+
+Fit stopped by the planted bias fault
+   With the error amplifier on a quarter of its bias, the saturated sink
+   current held up to the end of the output sweep, and the fit stopped with
+   no swing limit, which a fault run counts as no catch. Where the current
+   holds to the end of the sweep, the swing limit is now that end.
+
+Trim-search logic
+-----------------
+
+Held start ran a second search
+   The first state machine started a search whenever the synchronised start
+   was high and it was idle, so a start held high past done started again,
+   dropped done after one cycle and put the mid code back on the pins. A
+   search now starts on the rising edge of the synchronised start, and the
+   reset test holds start high through a whole search.
+
+Wait too short at ss_cold
+   The first wait of 1,536 cycles (1.536 ms) came from the model at tt. The
+   model's -8 step at 0.1 mA and 1 uF settles within a quarter step in
+   1.30 ms at tt and 1.48 ms at ss_cold (transistors 1.27 and 1.45 ms), so a
+   move back to the mid code at the start of a repeated search would leave
+   50 us of margin. The wait is now 2,048 cycles.
+
+No reset edge at time zero
+   The reset test first counted 5 unknown outputs, because a declaration
+   that sets rst_n to 0 makes no falling edge and the asynchronous reset
+   never fired before the first clock. The testbench now drives rst_n from x
+   to 0 after time zero.
+
+Slacks read as zero
+   The flow script printed every slack as 0, because the timer's worst-slack
+   call returns seconds. The script now converts to the timer's units and
+   fails on a slack of a whole period or more, which means no path was
+   timed.
+
+Slow corner chosen by temperature
+   On the routed design ss_n40C_1v60 gave 797.289 ns of setup slack against
+   797.419 ns at ss_100C_1v60, so at 1.60 V the cold file is the slower one.
+   The flow times ss_n40C_1v60 and ff_n40C_1v95, which bound the core's
+   1.755 to 1.845 V over -40 to 85 C.
+
+Datasheet curves
+----------------
+
+DC sweeps left the working state
+   A DC load sweep of the whole regulator left the working state, and at
+   ss_cold, 3.0 V and 10 mA a point searched from zero overflowed the body
+   source of a res_xhigh_po, an error that voids the run. The load and trim
+   curves use one checked operating point a point, and the line curve a
+   transient staircase.

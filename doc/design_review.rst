@@ -44,8 +44,10 @@ M3 from the review of the plan as revised after it.
      - Rz near 0.3 MOhm with Cc near 250 pF, a follower bias that does not
        fall at cold, parasitic poles kept four times above crossover.
      - ``loop`` at every corner over load, capacitor and ESR (``pm_deg``,
-       ``gm_db``); C_ea and g_m,sf are not printed, because signoff renumbers
-       devices and their operating-point values need a schematic-only run
+       ``gm_db``); ``model`` at every corner prints the capacitance at ea
+       (``cea_ff``, 135 to 137 fF with error_amp extracted) and the
+       follower's transconductance at its bias (``gm_sf_ms``), both taken
+       from block simulations at the operating point before the wake-up step
    * - R4
      - serious
      - At ff_hot with 100 nF and 0.3 Ohm ESR the pass array's change in
@@ -97,17 +99,20 @@ M3 from the review of the plan as revised after it.
        point, and the no-load margin recorded in the datasheet.
      - ``iq`` (``iq_ua``, ``vout_drift_mv``, read after a power-on);
        ``loop`` at 0 mA, 1 uF and zero ESR (own stretch row
-       ``phase_margin_no_load``, 21 to 23 degrees); the datasheet entry is
-       not made yet
+       ``phase_margin_no_load``, 21 to 23 degrees), recorded in the
+       datasheet
    * - R10
      - minor
      - A downward trim move at 0.1 mA and 1 uF takes about 1 ms, because the
        pass array only sources current, so a successive-approximation bit
        decided sooner reads the old level.
      - The trim search waits per bit for the settling time that the model
-       gives.
-     - Not built yet. The model and the trim-search logic are open items in
-       the pending list, and the transistor run of the -8 step is not made
+       gives: 2,048 cycles at 1 MHz, against a -8 step that the model settles
+       within a quarter step in 1.48 ms at ss_cold.
+     - ``trim_logic`` (cases at 1 uF and 0.1 mA for every offset);
+       ``make trim-settle`` runs the -8 step at 0.1 mA and 1 uF on the model
+       and on the transistors (1,300 and 1,266 us at tt, 1,484 and 1,453 us
+       at ss_cold, 1,160 and 1,121 us at ff_hot)
    * - R11
      - serious
      - A fixed sink on the Rz-Cc node that stops at 95% of the soft start

@@ -28,6 +28,7 @@ module bitreg_model(vin, vout, vss, trim0, trim1, trim2, trim3);
 
     // pmos follower: bias source from vin, pull-down by its own law
     parameter real ibias_sf = 55e-6 from (0:inf);
+    parameter real go_sf = 0.2e-6 from [0:inf);
     parameter real ispec_sf = 20e-6 from (0:inf);
     parameter real vt_sf = 0.8;
     parameter real n_sf = 1.3 from (0:inf);
@@ -107,7 +108,7 @@ module bitreg_model(vin, vout, vss, trim0, trim1, trim2, trim3);
         I(rc, vin) <+ ddt(cc * V(rc, vin));
 
         // follower
-        I(vin, pg) <+ ibias_sf * tanh(V(vin, pg) / 0.1);
+        I(vin, pg) <+ (ibias_sf + go_sf * V(vin, pg)) * tanh(V(vin, pg) / 0.1);
         i_sf = ekv(V(pg, ea) - vt_sf, ispec_sf, n_sf, $vt);
         I(pg, vss) <+ i_sf;
         I(vin, pg) <+ ddt(cpg * V(vin, pg));

@@ -1,0 +1,101 @@
+bitreg VOUT against trim code at 10 mA, one checked operating point a code
+.include $ROOT/spice/bitreg.spice
+.param iload=10m
+
+vsupply supply 0 dc {vdd}
+rsupply supply vin 0.1
+xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
+* res_xhigh_po can give a false operating point of hundreds of volts, so
+* every operating point starts from the working state
+* the kick resistors end on switches that are off, so their far ends float too
+.nodeset v(xdut.xcore.vref)=1.22 v(vout)=1.8 v(xdut.xcore.hold)=0 v(xdut.xcore.xpon.clamp_on)=0
++ v(xdut.xcore.xref.na)=0.7 v(xdut.xcore.xref.nb)=0.7 v(xdut.xcore.xref.xcore.e2)=0.64
++ v(xdut.xcore.xref.xstart.nkr)=1.22 v(xdut.xcore.xref.xstart.nkr2)=0.75
+
+* trim pins from the core logic at the core level, set code by code below
+vbit0 bit0 0 dc 0
+vbit1 bit1 0 dc 0
+vbit2 bit2 0 dc 0
+vbit3 bit3 0 dc 0
+btrim0 drive0 0 v = {vcore} * v(bit0)
+btrim1 drive1 0 v = {vcore} * v(bit1)
+btrim2 drive2 0 v = {vcore} * v(bit2)
+btrim3 drive3 0 v = {vcore} * v(bit3)
+rtrim0 drive0 trim0 1k
+rtrim1 drive1 trim1 1k
+rtrim2 drive2 trim2 1k
+rtrim3 drive3 trim3 1k
+
+lbond vout pad 1n
+resr pad cap 0.1
+cout cap 0 100n
+* load current in amps on vset; it falls away below about 0.2 V, as the core's does
+vset setting 0 dc {iload}
+bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+set numdgt=10
+option noopiter
+
+* each code gets an operating point of its own with the op check's retries,
+* and the results are gathered in a plot of their own
+setplot new
+let code = vector(16) - 8
+let vout_table = vector(16)
+set table = $curplot
+set all_ok = 1
+
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let point = {$table}.code[$step]
+  set point_text = "$&point"
+  * the code in two's complement; lt, because < redirects in a control line
+  let bits = point + 16 * (point lt 0)
+  let bit0 = bits - 2 * floor(bits / 2)
+  let bit1 = floor(bits / 2) - 2 * floor(bits / 4)
+  let bit2 = floor(bits / 4) - 2 * floor(bits / 8)
+  let bit3 = floor(bits / 8) - 2 * floor(bits / 16)
+  alter vbit0 dc = $&bit0
+  alter vbit1 dc = $&bit1
+  alter vbit2 dc = $&bit2
+  alter vbit3 dc = $&bit3
+  option gmin=1e-12
+  set op_tries = 0
+  set op_ok = 0
+  repeat 3
+    let tries = $op_tries + 1
+    set op_tries = "$&tries"
+    if $op_tries = 2
+      option gmin=1e-10
+    end
+    if $op_tries = 3
+      option gmin=1e-9
+    end
+    op
+    let vref_check = v(xdut.xcore.vref)
+    let vout_check = v(vout)
+    let hold_check = v(xdut.xcore.hold)
+    let clamp_check = v(xdut.xcore.xpon.clamp_on)
+    if (vref_check > 1.1) & (vref_check < 1.35) & (vout_check > 1.5) & (vout_check < 2.1) & (hold_check < 0.4) & (clamp_check < 0.4)
+      set op_ok = 1
+      break
+    end
+  end
+  echo "code $point_text: vout $&vout_check after $op_tries tries"
+  let {$table}.vout_table[$step] = vout_check
+  if $op_ok = 0
+    set all_ok = 0
+  end
+end
+
+setplot $table
+setscale code
+if $all_ok
+  wrdata trim_dc.txt vout_table
+else
+  echo "error: a point found no working state"
+end
+.endc
+.end
