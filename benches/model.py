@@ -4,7 +4,7 @@ wake-up undershoot with the transistors'."""
 import os
 import sys
 
-from model_fit import OSDI, ROOT, fit_corner, model_card, run_ngspice
+from model_fit import fit_from_environment, run_ngspice
 from waveform import MeasureError
 
 # printed with the fit, in the units named
@@ -37,23 +37,7 @@ def undershoot_error_pct(model_mv, transistor_mv):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vcore = float(os.environ.get("SIGNOFF_VCORE", "1.8"))
-    except (KeyError, ValueError) as problem:
-        sys.exit(f"error: the corner is not set ({problem})")
-    if not os.path.isfile(OSDI):
-        sys.exit(f"error: {OSDI} is missing; run make model")
-
-    try:
-        params = fit_corner(header, netlist, folder, vdd, temp, vcore)
-        with open(os.path.join(folder, "card.inc"), "w") as handle:
-            handle.write(model_card(params, "bitreg_fit") + "\n")
-        tokens = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$ROOT": ROOT,
-                  "$OSDI": OSDI, "$VDD": f"{vdd:g}", "$TEMP": f"{temp:g}"}
+        params, folder, tokens = fit_from_environment()
         run_ngspice("model_step.sp", folder, tokens)
         settled, low = read_line(os.path.join(folder, "model_step.txt"), "model", 2)
         model_mv = 1000 * (settled - low)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -242,27 +243,32 @@ def fit_reference_start(time, vin, vref, final):
     return {"vin_on": interpolate_at(time, vin, half), "tau": tau}
 
 
-def run_ngspice(deck_name, folder, values):
-    """Write a deck (one of the fitting decks, or a path) into folder with
-    its tokens filled in and run it."""
+def run_ngspice(deck_name, folder, values, run_name=None):
+    """Write a deck (one of the fitting decks, or a path) into folder as
+    RUN_NAME.sp with its tokens filled in, and run it."""
     with open(os.path.join(DECKS, deck_name)) as handle:
         text = handle.read()
-    deck_name = os.path.basename(deck_name)
-    for token, value in values.items():
-        text = text.replace(token, value)
-    path = os.path.join(folder, deck_name)
+    for token in sorted(values, key=len, reverse=True):
+        text = text.replace(token, values[token])
+    left = sorted(set(re.findall(r"\$[A-Z][A-Z_]*", text)))
+    if left:
+        raise MeasureError(f"{deck_name}: tokens left unfilled: {', '.join(left)}")
+    run_name = run_name or os.path.basename(deck_name)[:-3]
+    path = os.path.join(folder, run_name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    log = path[:-3] + ".log"
+    log = os.path.join(folder, run_name + ".log")
     environment = dict(os.environ, ROOT=ROOT)
-    result = subprocess.run(["ngspice", "-b", "-o", log, deck_name], cwd=folder, env=environment,
+    result = subprocess.run(["ngspice", "-b", "-o", log, run_name + ".sp"], cwd=folder, env=environment,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if not os.path.isfile(log):
+        raise MeasureError(f"{run_name}: ngspice wrote no log (exit {result.returncode})")
     with open(log) as handle:
         output = handle.read()
     bad = [line for line in output.splitlines()
            if line.lower().lstrip().startswith("error") or "error:" in line.lower()]
     if result.returncode != 0 or bad:
-        raise MeasureError(f"{deck_name} failed: {'; '.join(bad[:3]) or result.returncode}")
+        raise MeasureError(f"{run_name} failed: {'; '.join(bad[:3]) or result.returncode}")
     return output
 
 
@@ -422,3 +428,26 @@ def model_card(params, name):
     """A .model line for bitreg_model with every parameter of the model."""
     fields = [f"{key}={value:.6g}" for key, value in sorted(params.items()) if not key.startswith("_")]
     return f".model {name} bitreg_model (\n+ " + "\n+ ".join(fields) + ")"
+
+
+def fit_from_environment():
+    """Fit at the corner that signoff names in the environment, write the
+    card into the run folder, and return the parameters, the folder and the
+    tokens of the model and transistor decks."""
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vcore = float(os.environ.get("SIGNOFF_VCORE", "1.8"))
+    except (KeyError, ValueError) as problem:
+        raise MeasureError(f"the corner is not set ({problem})") from None
+    if not os.path.isfile(OSDI):
+        raise MeasureError(f"{OSDI} is missing; run make model")
+    params = fit_corner(header, netlist, folder, vdd, temp, vcore)
+    with open(os.path.join(folder, "card.inc"), "w") as handle:
+        handle.write(model_card(params, "bitreg_fit") + "\n")
+    tokens = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$ROOT": ROOT, "$OSDI": OSDI,
+              "$VDD": f"{vdd:g}", "$TEMP": f"{temp:g}", "$VCORE": f"{vcore:g}"}
+    return params, folder, tokens

@@ -149,7 +149,26 @@ to 4.28% above the mid code, at every corner (extracted, ``trim`` bench).
 The codes at tt and 10 mA, from the ``trim`` plot of
 ``make datasheet-plots`` (extracted):
 
-TRIM_TABLE
+======  =====  ========  =============
+TRIM    Code   VOUT (V)  From 0000 (%)
+======  =====  ========  =============
+1000    -8     1.7118    -4.92
+1001    -7     1.7228    -4.30
+1010    -6     1.7339    -3.69
+1011    -5     1.7450    -3.07
+1100    -4     1.7560    -2.46
+1101    -3     1.7671    -1.84
+1110    -2     1.7782    -1.23
+1111    -1     1.7892    -0.61
+0000    0      1.8003    +0.00
+0001    1      1.8114    +0.61
+0010    2      1.8224    +1.23
+0011    3      1.8335    +1.84
+0100    4      1.8445    +2.46
+0101    5      1.8555    +3.07
+0110    6      1.8666    +3.68
+0111    7      1.8776    +4.29
+======  =====  ========  =============
 
 Trim search
 -----------
@@ -161,7 +180,7 @@ wanted VOUT and feeds its output to ``above``. The sequence is:
 
 1. A rising edge on ``start`` is seen after two or three clock cycles. The
    first trial is the mid code 0000, and ``done`` goes low.
-2. Each bit waits ``WAIT_CYCLES`` cycles (1,536, so 1.536 ms at 1 MHz) and
+2. Each bit waits ``WAIT_CYCLES`` cycles (2,048, so 2.048 ms at 1 MHz) and
    then samples ``above`` through its synchroniser. When ``above`` is 1 the
    trial step is taken back. The next trial adds the next lower step (±4,
    ±2, ±1 codes from the mid code).
@@ -171,7 +190,9 @@ wanted VOUT and feeds its output to ``above``. The sequence is:
 The wait covers the slowest move the search makes. A move down at 0.1 mA and
 1 µF is slow because the pass array only sources current and VOUT drains
 through the divider and the load. A move of 8 codes down settles within a
-quarter step in WAIT_SETTLE_TEXT, so a move of 4 codes (the largest that the
+quarter step in 1.30 ms at tt, 1.48 ms at ss_cold and 1.16 ms at ff_hot
+on the model (1.27, 1.45 and 1.12 ms on the transistors, ``make
+trim-settle``), so a move of 4 codes (the largest that the
 search makes after its first trial) and a move back to the mid code from any
 earlier result both finish within the wait.
 

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import numpy as np
 
 from model import read_line
-from model_fit import OSDI, ROOT, fit_corner, model_card, run_ngspice
+from model_fit import ROOT, fit_from_environment, run_ngspice
 from waveform import MeasureError
 
 DECKS = os.path.join(ROOT, "studies", "model_column")
@@ -29,14 +29,9 @@ def trim_figures(codes, vout):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     vcore = float(os.environ.get("SIGNOFF_VCORE", "1.8"))
     try:
-        params = fit_corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, vdd, temp, vcore)
-        with open(os.path.join(folder, "card.inc"), "w") as handle:
-            handle.write(model_card(params, "bitreg_fit") + "\n")
-        tokens = {"$ROOT": ROOT, "$OSDI": OSDI, "$VDD": f"{vdd:g}", "$TEMP": f"{temp:g}"}
+        params, folder, tokens = fit_from_environment()
 
         runs = []
         for load in LOADS:

@@ -2,15 +2,12 @@
 parameters fitted at the corner, and one transistor train at tt."""
 
 import os
-import re
-import subprocess
 import sys
-import time as clock
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from model import read_line  # noqa: E402
-from model_fit import OSDI, fit_corner, model_card  # noqa: E402
+from model_fit import fit_from_environment, run_ngspice  # noqa: E402
 from waveform import MeasureError, read_wrdata  # noqa: E402
 
 DECKS = os.path.join(ROOT, "studies", "records")
@@ -39,31 +36,8 @@ PLOT_BEFORE = 20e-6
 
 
 def run_deck(deck_name, run_name, folder, tokens):
-    """Fill the tokens of a deck from studies/records, write it as RUN_NAME.sp in folder and run it."""
-    with open(os.path.join(DECKS, deck_name)) as handle:
-        text = handle.read()
-    for token in sorted(tokens, key=len, reverse=True):
-        text = text.replace(token, tokens[token])
-    left = sorted(set(re.findall(r"\$[A-Z][A-Z_]*", text)))
-    if left:
-        raise MeasureError(f"{deck_name}: tokens left unfilled: {', '.join(left)}")
-    path = os.path.join(folder, run_name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, run_name + ".log")
-    start = clock.monotonic()
-    result = subprocess.run(["ngspice", "-b", "-o", log, run_name + ".sp"], cwd=folder,
-                            env=dict(os.environ, ROOT=ROOT), stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True)
-    if not os.path.isfile(log):
-        raise MeasureError(f"{run_name}: ngspice wrote no log (exit {result.returncode})")
-    with open(log) as handle:
-        output = handle.read()
-    bad = [line for line in output.splitlines()
-           if line.lower().lstrip().startswith("error") or "error:" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise MeasureError(f"{run_name} failed: {'; '.join(bad[:3]) or result.returncode}")
-    print(f"note: {run_name} took {clock.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
+    """Run a deck of studies/records as RUN_NAME.sp in folder."""
+    run_ngspice(os.path.join(DECKS, deck_name), folder, tokens, run_name)
 
 
 def level_crossings(time, value, level):
@@ -263,27 +237,10 @@ def transistor_train(folder, tokens, model_wave):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vcore = float(os.environ.get("SIGNOFF_VCORE", "1.8"))
-    except (KeyError, ValueError) as problem:
-        sys.exit(f"error: the corner is not set ({problem})")
-    if not os.path.isfile(OSDI):
-        sys.exit(f"error: {OSDI} is missing; run make model")
-
-    try:
-        params = fit_corner(header, netlist, folder, vdd, temp, vcore)
-        with open(os.path.join(folder, "card.inc"), "w") as handle:
-            handle.write(model_card(params, "bitreg_fit") + "\n")
-        tokens = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$ROOT": ROOT,
-                  "$OSDI": OSDI, "$VDD": f"{vdd:g}", "$TEMP": f"{temp:g}"}
+        _, folder, tokens = fit_from_environment()
         waves = model_trains(folder, tokens)
         model_lines(folder, tokens)
-        if corner == "tt":
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
             transistor_train(folder, tokens, waves[TRANSISTOR_CASE])
     except (MeasureError, OSError) as problem:
         sys.exit(f"error: {problem}")

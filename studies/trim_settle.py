@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
-from model_fit import OSDI, ROOT, fit_corner, model_card, run_ngspice
+from model_fit import ROOT, fit_from_environment, run_ngspice
 from waveform import MeasureError, read_wrdata, settle_time
 
 DECKS = os.path.join(ROOT, "studies", "trim_settle")
@@ -25,15 +25,8 @@ def settling(path, step):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    vcore = os.environ.get("SIGNOFF_VCORE", "1.8")
     try:
-        params = fit_corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, vdd, temp)
-        with open(os.path.join(folder, "card.inc"), "w") as handle:
-            handle.write(model_card(params, "bitreg_fit") + "\n")
-        tokens = {"$SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "$SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
-                  "$ROOT": ROOT, "$OSDI": OSDI, "$VDD": f"{vdd:g}", "$TEMP": f"{temp:g}", "$VCORE": vcore}
+        params, folder, tokens = fit_from_environment()
         for kind in ("model", "transistor"):
             run_ngspice(os.path.join(DECKS, f"{kind}.sp"), folder, tokens)
             settle, before, after = settling(os.path.join(folder, f"{kind}_settle.txt"), params["step"])

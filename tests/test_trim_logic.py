@@ -1,10 +1,9 @@
 import os
-import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_without_tools
 
 import trim_logic  # noqa: E402
 from waveform import MeasureError  # noqa: E402
@@ -127,11 +126,6 @@ def test_failed_deck_fails(tmp_path):
 
 
 def test_missing_tool_fails(tmp_path):
-    done = subprocess.run(
-        [sys.executable, SCRIPT],
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "PATH": str(tmp_path)},
-        capture_output=True,
-        text=True,
-    )
+    done = run_without_tools(SCRIPT, tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout

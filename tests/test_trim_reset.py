@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_without_tools
 
 import trim_reset  # noqa: E402
 from waveform import MeasureError  # noqa: E402
@@ -68,12 +68,7 @@ def test_reset_slips_are_counted(tmp_path, old, new, figure):
 
 
 def test_missing_tool_fails(tmp_path):
-    done = subprocess.run(
-        [sys.executable, SCRIPT],
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "PATH": str(tmp_path)},
-        capture_output=True,
-        text=True,
-    )
+    done = run_without_tools(SCRIPT, tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
 

@@ -5,10 +5,15 @@ the 1.8 V core supply from the 3.0 to 3.6 V pin supply over -40 to 85 °C,
 into an off-chip capacitor of 100 nF to 1 µF. An op-amp-forced bandgap sets
 the reference, a symmetrical OTA with a pole-zero network drives a PMOS
 source follower, and the follower drives a 7,000 µm PMOS pass array. The
-output is trimmed over ±4% by four static pins. The figure the design is
-built around is the undershoot when the core wakes and its load steps from
-0.1 to 10 mA in 100 ns. The error amplifier, the gate buffer and the pass
-array are drawn in Magic and simulated extracted inside the regulator.
+output is trimmed over ±4% by four static pins, and a small state machine
+in the core domain searches for the trim code from an external comparison.
+The figure the design is built around is the undershoot when the core wakes
+and its load steps from 0.1 to 10 mA in 100 ns. The error amplifier, the
+gate buffer and the pass array are drawn in Magic and simulated extracted
+inside the regulator. A Verilog-A model, fitted at each corner from block
+simulations, follows the transistors' undershoot within 5% and carries the
+records that are too long for transistor runs. The datasheet is
+`doc/datasheet.rst`.
 
 ```
  VIN ─────┬────────────────┬─────────────────┬───────────────────┐
@@ -115,9 +120,11 @@ divider 4,000, power-on parts with their 12.6 pF and 2.5 pF stacks about
 
 ## Tools
 
-The project needs GNU make, Python 3 with pytest, xschem, ngspice 45, Magic,
-netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, and the sign-off
-command `signoff`, which builds nothing itself: it runs every bench at the
+The project needs GNU make, Python 3 with pytest, NumPy and matplotlib,
+xschem, ngspice 45 with its d_cosim bridge to Icarus Verilog, OpenVAF,
+Icarus Verilog, Verilator, Magic, netgen, KLayout, Yosys and OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK with its
+sky130_fd_sc_hd cells under `$PDK_ROOT`, and the sign-off command `signoff`, which builds nothing itself: it runs every bench at the
 corners of the locked limits, checks the drawn cells with KLayout's and
 Magic's DRC and netgen's LVS, extracts them, and judges the figures. Only a
 run whose last line reads SIGNOFF PASS is signed off. While rows of the
@@ -128,7 +135,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the cells, draws the core and runs the wake-up load step at the typical corner, printing its figures |
-| `make test` | netlists the cells, draws the core, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` and prints the open items |
+| `make test` | netlists the cells, draws the core, compiles the model, lints the trim-search logic, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` and prints the open items |
 
 `.ci/run` installs what the tests need and calls `make test`. Longer runs
 stay out of CI and their results are recorded:
@@ -139,6 +146,11 @@ stay out of CI and their results are recorded:
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges | `doc/crossings.rst` |
 | `make mismatch-groups` | the mismatch run with one group's mismatch at a time | `doc/mismatch.rst` |
 | `make layout-images` | pictures of the drawn cells (with `PYTHON_EXE` set to a Python that has the klayout module) | `doc/images/` |
+| `make datasheet-plots` | the datasheet's curves, from their own runs with the drawn core extracted | `doc/images/`, `doc/datasheet.rst` |
+| `make model-column` | the rows that the model describes, on the model fitted at each corner | the results table below, `doc/datasheet.rst` |
+| `make model-records` | load-step trains and line steps on the model at each corner, one transistor train at tt | `doc/model_records.rst` |
+| `make trim-settle` | a -8 trim step at 0.1 mA and 1 µF, model against transistors at each corner | `doc/datasheet.rst`, `doc/design_review.rst` |
+| `make flow` | the stock OpenROAD flow of the trim-search logic alone, into `build/flow` | |
 
 ## Bench times
 
@@ -174,8 +186,11 @@ needs about 90 minutes.
 | `cells/` | leaf cells as xschem schematics; `trim_divider.sch` is typed out by `trim_divider.tcl` |
 | `spice/` | the two upper levels, `reference` and `bitreg`, in hand-written SPICE |
 | `layout/` | `core.tcl`, the Magic script that draws error_amp, gate_buffer and pass_array |
-| `benches/` | ngspice testbenches, the shared operating-point check and the Python that computes their figures |
+| `model/` | `bitreg.va`, the Verilog-A model of the regulator |
+| `rtl/` | `trim_search.sv`, the trim-search state machine |
+| `flow/` | `trim_flow.tcl`, the OpenROAD flow script of the trim-search logic |
+| `benches/` | ngspice testbenches, the shared operating-point check, the model's fitting bench with its block decks in `benches/model/`, the trim-search benches and the Python that computes their figures |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `studies/` | configurations of the runs kept out of CI (crossings, mismatch by group) |
-| `doc/` | porting note of the reference, design review, design notes, crossings, mismatch spread, layout pictures and their generator |
+| `studies/` | configurations and benches of the runs kept out of CI (crossings, mismatch by group, datasheet curves, model column, model records, trim settling) |
+| `doc/` | datasheet, porting note of the reference, design review, design notes, crossings, mismatch spread, model records, pictures and their generators |
