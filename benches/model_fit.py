@@ -18,16 +18,18 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # the wake-up step
 LOAD_BEFORE_STEP = 0.1e-3
 
-# defaults of model/bitreg.va, for the records and the logic bench when no
+# hold falls at 5 us in the soft-start deck
+SOFT_START_RELEASE = 5.1e-6
+
+# defaults of model/bitreg.va, the fit at tt, for the logic bench when no
 # corner is given
 DEFAULTS = {
-    "vref": 1.2242, "vin_on": 2.2, "tau_ref": 5e-6, "tau_ss": 4e-6,
-    "gm_ea": 60e-6, "isat_ea": 6e-6, "f_ea": 20e6, "go_ea": 30e-9,
-    "ea_mid": 1.5, "ea_low": 0.2, "ea_high": 0.2,
-    "rz": 235e3, "cc": 250e-12, "cea": 80e-15,
-    "ibias_sf": 55e-6, "go_sf": 0.2e-6, "ispec_sf": 20e-6, "vt_sf": 0.8, "n_sf": 1.3, "cpg": 4e-12,
-    "ispec_pass": 5e-3, "vt_pass": 0.9, "n_pass": 1.3, "lambda_pass": 0.05,
-    "ratio": 1.4703, "step": 0.0062, "rdiv": 180e3,
+    "vref": 1.224, "vin_on": 0.7973, "tau_ref": 4.29e-06, "tau_ss": 8.095e-06, "gm_ea": 7.192e-05,
+    "isat_ea": 7.22e-06, "f_ea": 8.147e+06, "go_ea": 1.833e-08, "ea_mid": 0.8415, "ea_low": 0.05,
+    "ea_high": 0.05, "rz": 234800, "cc": 2.617e-10, "cea": 1.363e-13, "ibias_sf": 5.342e-05,
+    "go_sf": 1.7e-06, "ispec_sf": 1.469e-05, "vt_sf": 0.882, "n_sf": 1.26, "cpg": 7.504e-12,
+    "ispec_pass": 0.005116, "vt_pass": 0.972, "n_pass": 1.79, "lambda_pass": 0.338, "ratio": 1.47,
+    "step": 0.006142, "rdiv": 189200,
 }
 
 
@@ -243,6 +245,19 @@ def fit_reference_start(time, vin, vref, final):
     return {"vin_on": interpolate_at(time, vin, half), "tau": tau}
 
 
+def fit_soft_start(time, ss, final, release):
+    """Time constant of the soft start from its 10% to 90% rise after release."""
+    time = np.asarray(time, dtype=float)
+    ss = np.asarray(ss, dtype=float)
+    after = time >= release
+    if after.sum() < 3:
+        raise MeasureError("no samples after the release")
+    if ss[after][0] > 0.1 * final:
+        raise MeasureError("the soft-start node was not discharged at the release")
+    rise = crossing(time[after], ss[after], 0.9 * final) - crossing(time[after], ss[after], 0.1 * final)
+    return rise / math.log(9)
+
+
 def run_ngspice(deck_name, folder, values, run_name=None):
     """Write a deck (one of the fitting decks, or a path) into folder as
     RUN_NAME.sp with its tokens filled in, and run it."""
@@ -329,7 +344,7 @@ def reference_bias(folder, values):
     with open(os.path.join(folder, "bias.inc"), "w") as handle:
         handle.write(f"vvref vref 0 {vref:.6f}\nvhold hold 0 0\n"
                      f"isink_ea ibias_ea 0 {sink_ea:.6e}\nisink_buf ibias_buf 0 {sink_buf:.6e}\n")
-    return vref
+    return vref, sink_ea
 
 
 def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
@@ -344,7 +359,7 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
     # gate would put it
     with open(os.path.join(folder, "levels.inc"), "w") as handle:
         handle.write(f".param ea_level={vdd - 2.0:.3f} pg_level={vdd - 1.0:.3f}\n")
-    params["vref"] = reference_bias(folder, values)
+    params["vref"], sink_ea = reference_bias(folder, values)
     run_ngspice("core_dc.sp", folder, values)
     pg, near = read_columns(os.path.join(folder, "core_dc_near.txt"), ["pass", "follower"])
     _, far = read_columns(os.path.join(folder, "core_dc_far.txt"), ["pass"])
@@ -420,7 +435,11 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
     time, start = read_columns(os.path.join(folder, "reference_start.txt"), ["v(vin)", "v(vref)", "v(hold)"])
     reference = fit_reference_start(time, start["v(vin)"], start["v(vref)"], params["vref"])
     params.update(vin_on=reference["vin_on"], tau_ref=reference["tau"])
-    params["tau_ss"] = DEFAULTS["tau_ss"]
+
+    # soft start after hold
+    run_ngspice("soft_start.sp", folder, {**values, "$VREF": f"{params['vref']:.6f}", "$SINK_EA": f"{sink_ea:.6e}"})
+    time, soft = read_columns(os.path.join(folder, "soft_start.txt"), ["v(ss)"])
+    params["tau_ss"] = fit_soft_start(time, soft["v(ss)"], params["vref"], SOFT_START_RELEASE)
     return params
 
 

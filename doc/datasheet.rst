@@ -92,13 +92,290 @@ resistance and capacitance). The columns come from these runs:
 - Schematic: ``make schematic-column``, every cell as a schematic.
 - Model: ``make model-column``, the Verilog-A model with its parameters
   fitted at each corner from block simulations of the extracted cells
-  (``studies/model_column.py``). The model has no power-on sequence, no
-  supply dependence of its reference and no bias currents, so it gives no
-  figure for those rows. It is fitted at the corner's own temperature, so
+  (``studies/model_column.py``). The model has no hold, clamp or replica
+  preset, no supply dependence of its reference and no bias currents, so it
+  gives no figure for the power-on, line, loop, supply-current and reference
+  rows. It is fitted at the corner's own temperature, so
   the VOUT rows that sweep temperature have a model figure at that
   temperature only.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 6 16
+
+   * - Row
+     - Limit
+     - Extracted
+     - Schematic
+     - Model
+     - Unit
+     - Status
+   * - lowest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch
+     - at least 1.755
+     - 1.7918
+     - 1.7919
+     - 1.7946
+     - V
+     - met
+   * - highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch
+     - at most 1.845
+     - 1.8024
+     - 1.8025
+     - 1.8005
+     - V
+     - met
+   * - VOUT at the lowest code, below the mid code
+     - at least 4
+     - 4.8897
+     - 4.9094
+     - 4.905
+     - %
+     - met
+   * - VOUT at the highest code, above the mid code
+     - at least 4
+     - 4.2846
+     - 4.2848
+     - 4.292
+     - %
+     - met
+   * - smallest step between adjacent codes, signed in code order
+     - at least 0.3
+     - 0.59283
+     - 0.61068
+     - 0.6129
+     - %
+     - met
+   * - largest step between adjacent codes
+     - at most 0.8
+     - 0.61504
+     - 0.61502
+     - 0.6144
+     - %
+     - met
+   * - 1 when every step raises VOUT
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 
+     - met
+   * - VOUT settled at 0.1 mA minus its minimum after the step, 100 nF
+     - at most 50
+     - 26.662
+     - 26.485
+     - 26.81
+     - mV
+     - met
+   * - VOUT at 10 mA, 500 us after the wake-up step (five tail time constants)
+     - at least 1.755, at most 1.845
+     - 1.8003
+     - 1.8003
+     - 1.8003
+     - V
+     - met
+   * - VOUT at 10 mA, 500 us after the wake-up step (five tail time constants)
+     - at least 1.755, at most 1.845
+     - 1.7946
+     - 1.7946
+     - 1.7946
+     - V
+     - met
+   * - regulator loop, broken where every feedback path passes
+     - at least 50
+     - 55.944
+     - 54.967
+     - –
+     - deg
+     - met
+   * - magnitude of the VOUT change over VIN from 3.0 to 3.6 V at 10 mA
+     - at most 5
+     - 0.4
+     - 0.35
+     - –
+     - mV/V
+     - met
+   * - time from the start of the ramp after which VOUT stays within 1% of the deck's own operating point at the final supply and load
+     - at most 100
+     - 69.667
+     - 69.362
+     - –
+     - us
+     - met
+   * - highest VOUT during power-on
+     - at most 2
+     - 1.8106
+     - 1.8105
+     - –
+     - V
+     - met
+   * - VIN current at no load, from a settled transient
+     - at most 120
+     - 101.99
+     - 101.97
+     - –
+     - uA
+     - met
+   * - bandgap op-amp loop with the core as its load
+     - at least 45
+     - 
+     - 58.245
+     - –
+     - deg
+     - met, reference alone
+   * - time from the start of a 10 us VIN ramp until VREF stays within 1% of its final value
+     - at most 50
+     - 
+     - 13.7
+     - –
+     - us
+     - met, reference alone
+   * - supply rejection at 10 kHz and 10 mA
+     - at least 40
+     - 37.125
+     - 37.009
+     - –
+     - dB
+     - missed (stretch)
+   * - untrimmed VOUT error from 1.800 V, mean and 3 sigma of the fixed-seed mismatch run
+     - at least -3, at most 3
+     - -2.847
+     - -2.5964
+     - –
+     - %
+     - met (stretch)
+   * - magnitude of the model's undershoot error against the transistors at the same corner
+     - at most 20
+     - 4.73
+     - 5.5
+     - –
+     - %
+     - met, model against extracted
+   * - self-checking mixed-signal bench around the model
+     - at most 0
+     - 
+     - –
+     - 0
+     - 
+     - met, around the model fitted at tt
+   * - outputs that are unknown after reset in Icarus
+     - at most 0
+     - 0
+     - –
+     - –
+     - 
+     - met, logic
+   * - detailed-route violations of the stock OpenROAD flow
+     - at most 0
+     - 0
+     - –
+     - –
+     - 
+     - met, logic
+   * - worst setup slack at the slow Liberty corner with a 5% derate
+     - at least 0
+     - 797.32
+     - –
+     - –
+     - ns
+     - met, logic
+   * - worst hold slack at the slow Liberty corner with a 5% derate
+     - at least 0
+     - 0.1859
+     - –
+     - –
+     - ns
+     - met, logic
+   * - worst setup slack at the fast Liberty corner with a 5% derate
+     - at least 0
+     - 799.15
+     - –
+     - –
+     - ns
+     - met, logic
+   * - worst hold slack at the fast Liberty corner with a 5% derate
+     - at least 0
+     - 0.1678
+     - –
+     - –
+     - ns
+     - met, logic
+   * - highest hold level after VIN steps from 3.6 to 3.0 V in 1 us at 10 mA, well under the threshold of the switches it drives
+     - at least -0.1, at most 0.4
+     - 2.0794e-07
+     - 1.7312e-07
+     - –
+     - V
+     - met
+   * - clamp latch output at the end of power-on, 0 V once released
+     - at least -0.1, at most 0.4
+     - -0.0001514
+     - -1.0359e-05
+     - –
+     - V
+     - met
+   * - 1 when the clamp comparator, not the backstop timer, releases the Rz-Cc clamp at power-on
+     - at least 1
+     - 1
+     - 1
+     - –
+     - 
+     - met
+   * - regulator loop at 0 mA (divider current only), 1 uF, zero ESR
+     - at least 50
+     - 21.004
+     - 20.542
+     - –
+     - deg
+     - missed (stretch)
+   * - bias loop of the reference (vref over R4 into ibias_buf), broken at its output device's gate
+     - at least 45
+     - 
+     - 87.412
+     - –
+     - deg
+     - met, reference alone
+   * - time from the start of a 10 us VIN ramp until ibias_buf stays within 1% of its final value
+     - at most 50
+     - 
+     - 32.612
+     - –
+     - us
+     - met, reference alone
+   * - 1 when the clamp comparator releases the clamp, in every sample of the fixed-seed mismatch run
+     - at least 1
+     - 1
+     - 1
+     - –
+     - 
+     - met
+   * - hold at the end of power-on, in every sample of the fixed-seed mismatch run
+     - at least -0.1, at most 0.4
+     - -4.7932e-06
+     - -1.1253e-06
+     - –
+     - V
+     - met
+   * - power-on settling time, in every sample of the fixed-seed mismatch run
+     - at most 100
+     - 53.657
+     - 54.806
+     - –
+     - us
+     - met
+   * - undershoot of the Verilog-A model on the wake-up step (100 nF, ESR 0.3 ohm), with parameters fitted at the corner
+     - at most 50
+     - 
+     - 25.09
+     - 25.43
+     - mV
+     - met, model fitted on extracted cells
+   * - known outputs after reset in Icarus that are not trim 0000 with done low
+     - at most 0
+     - 0
+     - –
+     - –
+     - 
+     - met, logic
 
 Quiescent current, margins and drive
 ------------------------------------
@@ -117,24 +394,25 @@ load below 0.1 mA is left to the sleep mode.
 
 The regulator has no current limit. With its gate pulled 1.5 V below VIN the
 pass array delivers 68.5 mA at ss_cold, 112.9 mA at tt and 158.8 mA at
-ff_hot (extracted, ``signoff run signoff/pass_array.toml``), which is the
-current a short on VOUT can draw before the follower runs out of range.
+ff_hot (extracted, ``signoff run signoff/pass_array.toml``). The follower
+can pull the gate lower still, so a short on VOUT draws more than these
+figures.
 
 Area
 ----
 
-==========================  ===========  ====================================
-Block                       Area (µm²)   Source
-==========================  ===========  ====================================
-error_amp, with Cc (247 pF) 96,690       drawn, ``error_amp.area_um2``
-gate_buffer                 1,137        drawn, ``gate_buffer.area_um2``
-pass_array                  6,737        drawn, ``pass_array.area_um2``
-reference                   14,000       estimated from the device areas
-trim_divider                4,000        estimated
-power_on                    6,000        estimated, most of it its two stacks
-trim search (104 cells)     1,102        synthesised cell area, sky130hd
-total                       about 130,000
-==========================  ===========  ====================================
+============================  =============  ====================================
+Block                         Area (µm²)     Source
+============================  =============  ====================================
+error_amp, with Cc (247 pF)   96,690         drawn, ``error_amp.area_um2``
+gate_buffer                   1,137          drawn, ``gate_buffer.area_um2``
+pass_array                    6,737          drawn, ``pass_array.area_um2``
+reference                     14,000         estimated from the device areas
+trim_divider                  4,000          estimated
+power_on                      6,000          estimated, most of it its two stacks
+trim search (99 cells)        1,296          placed design area, sky130hd flow
+total                         about 130,000
+============================  =============  ====================================
 
 The drawn cells' areas are the ``CELL.area_um2`` figures of the CI run. The
 other analog cells are not drawn, and their areas are estimates from their
@@ -185,7 +463,7 @@ wanted VOUT and feeds its output to ``above``. The sequence is:
    trial step is taken back. The next trial adds the next lower step (±4,
    ±2, ±1 codes from the mid code).
 3. After the fourth bit the code stays on ``trim`` and ``done`` rises, about
-   6.15 ms after the start edge.
+   8.2 ms after the start edge.
 
 The wait covers the slowest move the search makes. A move down at 0.1 mA and
 1 µF is slow because the pass array only sources current and VOUT drains
@@ -223,7 +501,23 @@ after a search with unknown inputs, and counts unknown and wrong outputs.
 ``trim_flow`` takes it through the stock OpenROAD flow for sky130hd and
 times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate.
 
-LOGIC_TABLE
+======================================  ==========  ============================
+Check (CI run)                          Result      Limit
+======================================  ==========  ============================
+trim_logic, cases off the nearest code  0 of 22     0
+trim_reset, unknown outputs             0           0
+trim_reset, wrong reset outputs         0           0 (a row of the project's)
+trim_flow, route violations             0           0
+setup slack, ss_n40C_1v60, 5% derate    797.32      at least 0 ns
+hold slack, ss_n40C_1v60, 5% derate     0.186       at least 0 ns
+setup slack, ff_n40C_1v95, 5% derate    799.15      at least 0 ns
+hold slack, ff_n40C_1v95, 5% derate     0.168       at least 0 ns
+======================================  ==========  ============================
+
+The logic synthesises to 99 sky130_fd_sc_hd cells (1,056 µm² of
+cells) and is placed at 39% utilisation (1296 µm² of design
+area). It is constrained with its 1 MHz clock, so the setup slack is most of
+the 1,000 ns period.
 
 Model
 -----
@@ -250,10 +544,34 @@ from block simulations (``benches/model_fit.py``): the opened core with ea and
 pg held by sources gives the OTA's transfer, output range, admittance
 (Rz, Cc, C at ea) and transconductance pole, the follower's and the pass
 array's current laws and the capacitance at the pass gate; the divider gives
-its ratios; the reference's start-up gives its delay. It then runs the model
+its ratios; the reference's start-up gives its delay, and the power-on
+block after hold gives the soft start. It then runs the model
 and the transistors on the wake-up step and compares the undershoots.
 
-MODEL_TABLE
+=================================  =======  =======  =======
+Parameter                          tt       ss_cold  ff_hot
+=================================  =======  =======  =======
+OTA transconductance (µS)          71.92    52.42    92.69
+OTA saturated current (µA)         7.22     4.257    10.95
+OTA transconductance pole (MHz)    8.147    6.916    9.264
+Rz (kΩ)                            234.8    251.2    214
+Cc (pF)                            261.7    292.7    232.5
+capacitance at ea (fF)             136.3    135.6    137.5
+follower bias (µA)                 54.77    40.53    69.12
+follower transconductance (mS)     0.7441   0.7223   0.7755
+capacitance at the pass gate (pF)  7.504    7.304    7.691
+pass array threshold (V)           0.972    1.124    0.834
+pass array slope factor            1.79     1.8      1.79
+VREF (V)                           1.224    1.22     1.224
+undershoot, model (mV)             23.22    25.43    22.35
+undershoot, transistors (mV)       24.29    26.48    23.46
+error (%)                          4.41     3.97     4.73
+=================================  =======  =======  =======
+
+The figures are those of the ``model`` bench in the CI run, fitted on the
+extracted drawn cells. The undershoots are on the wake-up step with 100 nF,
+0.3 Ω ESR and 1 nH. Fitted on the schematic the error is 5.2 to 5.5%
+(``make schematic-column``).
 
 Longer records on the model (load-step trains at 1 and 10 kHz and line
 steps) are in ``doc/model_records.rst``.

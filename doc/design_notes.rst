@@ -294,6 +294,17 @@ Phase margin at a crossing
    then sits too close to the crossover. Mending both takes a Cc about 20%
    larger, which was not done. The case is open in ``signoff/pending``.
 
+   A third attempt was run on the schematic (``signoff sim
+   studies/crossings.toml loop --schematic`` at both crossings, in copies of
+   the tree). There the design as drawn has 57.8 degrees at the fast, high
+   passive crossing and 51.9 at the slow, low passive one, so the extracted
+   wiring at ea and in the OTA mirrors costs about 11 degrees at the first.
+   Rz at 0.215 MOhm alone gives 62.3 and 48.4 degrees, and Rz at 0.215 MOhm
+   with Cc raised from 99 to 119 units gives 62.3 and 52.1 degrees. Carried
+   over to the extracted core the last would leave about 51 degrees at the
+   fast crossing, but it adds about 20,000 um2 to the error amplifier, which
+   is already over its area budget, so the layout was not changed.
+
 Trim settling check that could not fail
    The trim deck wrote the plateau's hold time where the post script expected
    the end of the check transient, so the check passed whatever the run did.

@@ -8,42 +8,42 @@ module bitreg_model(vin, vout, vss, trim0, trim1, trim2, trim3);
     electrical ref, ss, x, ea, rc, pg;
 
     // reference and soft start
-    parameter real vref = 1.2242 from (0:inf);
-    parameter real vin_on = 2.2 from (0:inf);
-    parameter real tau_ref = 5e-6 from (0:inf);
-    parameter real tau_ss = 4e-6 from (0:inf);
+    parameter real vref = 1.224 from (0:inf);
+    parameter real vin_on = 0.7973 from (0:inf);
+    parameter real tau_ref = 4.29e-06 from (0:inf);
+    parameter real tau_ss = 8.095e-06 from (0:inf);
 
     // error amplifier: transconductance with one pole, saturation, output
     // conductance about its balance point, and the rz-cc network to vin
-    parameter real gm_ea = 60e-6 from (0:inf);
-    parameter real isat_ea = 6e-6 from (0:inf);
-    parameter real f_ea = 20e6 from (0:inf);
-    parameter real go_ea = 30e-9 from [0:inf);
-    parameter real ea_mid = 1.5;
-    parameter real ea_low = 0.2;
-    parameter real ea_high = 0.2;
-    parameter real rz = 235e3 from (0:inf);
-    parameter real cc = 250e-12 from (0:inf);
-    parameter real cea = 80e-15 from (0:inf);
+    parameter real gm_ea = 7.192e-05 from (0:inf);
+    parameter real isat_ea = 7.22e-06 from (0:inf);
+    parameter real f_ea = 8.147e+06 from (0:inf);
+    parameter real go_ea = 1.833e-08 from [0:inf);
+    parameter real ea_mid = 0.8415;
+    parameter real ea_low = 0.05;
+    parameter real ea_high = 0.05;
+    parameter real rz = 234800 from (0:inf);
+    parameter real cc = 2.617e-10 from (0:inf);
+    parameter real cea = 1.363e-13 from (0:inf);
 
     // pmos follower: bias source from vin, pull-down by its own law
-    parameter real ibias_sf = 55e-6 from (0:inf);
-    parameter real go_sf = 0.2e-6 from [0:inf);
-    parameter real ispec_sf = 20e-6 from (0:inf);
-    parameter real vt_sf = 0.8;
-    parameter real n_sf = 1.3 from (0:inf);
-    parameter real cpg = 4e-12 from (0:inf);
+    parameter real ibias_sf = 5.342e-05 from (0:inf);
+    parameter real go_sf = 1.7e-06 from [0:inf);
+    parameter real ispec_sf = 1.469e-05 from (0:inf);
+    parameter real vt_sf = 0.882;
+    parameter real n_sf = 1.26 from (0:inf);
+    parameter real cpg = 7.504e-12 from (0:inf);
 
     // pass array, source only
-    parameter real ispec_pass = 5e-3 from (0:inf);
-    parameter real vt_pass = 0.9;
-    parameter real n_pass = 1.3 from (0:inf);
-    parameter real lambda_pass = 0.05 from [0:inf);
+    parameter real ispec_pass = 0.005116 from (0:inf);
+    parameter real vt_pass = 0.972;
+    parameter real n_pass = 1.79 from (0:inf);
+    parameter real lambda_pass = 0.338 from [0:inf);
 
     // divider: vout over fb at the mid code, relative step per code
-    parameter real ratio = 1.4703 from (0:inf);
-    parameter real step = 0.0062;
-    parameter real rdiv = 180e3 from (0:inf);
+    parameter real ratio = 1.47 from (0:inf);
+    parameter real step = 0.006142;
+    parameter real rdiv = 189200 from (0:inf);
     parameter real vth_trim = 0.9;
 
     real code, fb, vd, i_ota, i_sink, i_source, i_sf, i_pass, on;

@@ -231,3 +231,18 @@ def test_ekv_slope_matches_the_derivative():
         step = 1e-6
         slope = float(model_fit.ekv(vov + step, 20e-6, 1.3, phit) - model_fit.ekv(vov - step, 20e-6, 1.3, phit)) / (2 * step)
         assert model_fit.ekv_slope(current, 20e-6, 1.3, phit) == pytest.approx(slope, rel=1e-4)
+
+
+def test_soft_start_time_constant():
+    time = np.arange(0, 80e-6, 0.05e-6)
+    release = 5.1e-6
+    ss = np.where(time > release, 1.22 * (1 - np.exp(-(time - release) / 8e-6)), 0.0)
+    assert model_fit.fit_soft_start(time, ss, 1.22, release) == pytest.approx(8e-6, rel=0.01)
+    slower = np.where(time > release, 1.22 * (1 - np.exp(-(time - release) / 16e-6)), 0.0)
+    assert model_fit.fit_soft_start(time, slower, 1.22, release) == pytest.approx(16e-6, rel=0.01)
+
+
+def test_soft_start_that_was_not_discharged_fails():
+    time = np.arange(0, 80e-6, 0.05e-6)
+    with pytest.raises(MeasureError):
+        model_fit.fit_soft_start(time, np.full(time.shape, 1.0), 1.22, 5.1e-6)

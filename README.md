@@ -33,62 +33,70 @@ records that are too long for transistor runs. The datasheet is
 
 ## Results
 
-The extracted column comes from the `spec/table.md` of the CI run of 2026-12-25
-(`.ci/run` in a clean clone with an empty HOME, which ran `signoff run` on
-every configuration in `signoff/`). In it the error amplifier, the gate
+The extracted column is the worst value of each row in the `spec/table.md`
+of `signoff run signoff/bitreg.toml` in the CI run of 2026-12-25 (`.ci/run`
+in a clean clone with an empty HOME). In it the error amplifier, the gate
 buffer and the pass array are extracted from their layouts (capacitance
-only) and the other cells are schematics. The schematic column is the
-`spec/table.md` of `make schematic-column` on the same netlists, with every
-cell as a schematic. Both give the worst value over the tt, ss_cold and
-ff_hot corners and the row's own sweeps. The reference's own rows simulate
-the reference alone, which has no drawn cell, so they have one column. The
-rows of the model and the trim-search logic are not built yet. The open
-items, with their reasons, are in `signoff/pending`.
+only) and the other cells are schematics. The schematic column is from
+`make schematic-column` on the same cell netlists, with every cell as a
+schematic (the model's two rows from a later run of the `model` bench alone
+with `--schematic`). The model column is `make model-column`, the Verilog-A model
+with its parameters fitted at each corner on the extracted cells, for the
+rows that the model describes (it has no hold, clamp or replica preset, no
+supply dependence of its reference and no bias currents). Each value is the worst
+over the tt, ss_cold and ff_hot corners and the row's own sweeps. The
+reference's own rows simulate the reference alone, which has no drawn cell,
+so they have one column, and the logic's rows have no schematic. The
+project's open items, with their reasons, are in `signoff/pending`; the
+datasheet, `doc/datasheet.rst`, gives the same table with the conditions.
 
-| Row | Limit | Extracted core | Schematic | Unit | Where (extracted) | Status |
-|---|---|---|---|---|---|---|
-| lowest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at least 1.755 | 1.7918 | 1.7919 | V | ss_cold temp=85 | met |
-| highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at most 1.845 | 1.8024 | 1.8025 | V | ff_hot temp=27 | met |
-| VOUT at the lowest code, below the mid code | at least 4 | 4.8897 | 4.9094 | % | ss_cold | met |
-| VOUT at the highest code, above the mid code | at least 4 | 4.2846 | 4.2848 | % | ss_cold | met |
-| smallest step between adjacent codes, signed in code order | at least 0.3 | 0.59283 | 0.61068 | % | ss_cold | met |
-| largest step between adjacent codes | at most 0.8 | 0.61504 | 0.61502 | % | ff_hot | met |
-| 1 when every step raises VOUT | at least 1 | 1 | 1 |  | tt | met |
-| VOUT settled at 0.1 mA minus its minimum after the step, 100 nF | at most 50 | 26.662 | 26.485 | mV | ss_cold esr=0 | met |
-| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.8003 | 1.8003 | V | tt | met |
-| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.7946 | 1.7946 | V | ss_cold | met |
-| regulator loop, broken where every feedback path passes | at least 50 | 55.944 | 54.967 | deg | ff_hot cout=1u esr=0 iload=0.1m | met |
-| magnitude of the VOUT change over VIN from 3.0 to 3.6 V at 10 mA | at most 5 | 0.4 | 0.35 | mV/V | ss_cold temp=85 | met |
-| time from the start of the ramp after which VOUT stays within 1% of the deck's own operating point at the final supply and load | at most 100 | 69.667 | 69.362 | us | ss_cold cout=1u iload=10m | met |
-| highest VOUT during power-on | at most 2 | 1.8106 | 1.8105 | V | ff_hot cout=1u iload=0.1m | met |
-| VIN current at no load, from a settled transient | at most 120 | 101.99 | 101.97 | uA | tt | met |
-| bandgap op-amp loop with the core as its load | at least 45 | | 58.245 | deg | ff_hot | met, reference alone |
-| time from the start of a 10 us VIN ramp until VREF stays within 1% of its final value | at most 50 | | 13.7 | us | ss_cold | met, reference alone |
-| supply rejection at 10 kHz and 10 mA | at least 40 | 37.125 | 37.009 | dB | ss_cold cout=1u | missed (stretch) |
-| untrimmed VOUT error from 1.800 V, mean and 3 sigma of the fixed-seed mismatch run | at least -3, at most 3 | -2.847 | -2.5964 | % | tt, 3sigma of 30 samples | met (stretch) |
-| magnitude of the model's undershoot error against the transistors at the same corner | at most 20 | | | % | | not built |
-| self-checking mixed-signal bench around the model | at most 0 | | |  | | not built |
-| outputs that are unknown after reset in Icarus | at most 0 | | |  | | not built |
-| detailed-route violations of the stock OpenROAD flow | at most 0 | | |  | | not built |
-| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 | | | ns | | not built |
-| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 | | | ns | | not built |
-| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 | | | ns | | not built |
-| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 | | | ns | | not built |
-| highest hold level after VIN steps from 3.6 to 3.0 V in 1 us at 10 mA, well under the threshold of the switches it drives | at least -0.1, at most 0.4 | 2.0794e-07 | 1.7312e-07 | V | ss_cold | met |
-| clamp latch output at the end of power-on, 0 V once released | at least -0.1, at most 0.4 | -0.0001514 | -1.0359e-05 | V | ss_cold cout=1u iload=10m | met |
-| 1 when the clamp comparator, not the backstop timer, releases the Rz-Cc clamp at power-on | at least 1 | 1 | 1 |  | tt cout=100n iload=0.1m | met |
-| regulator loop at 0 mA (divider current only), 1 uF, zero ESR | at least 50 | 21.004 | 20.542 | deg | ff_hot cout=1u esr=0 iload=0 | missed (stretch) |
-| bias loop of the reference (vref over R4 into ibias_buf), broken at its output device's gate | at least 45 | | 87.412 | deg | ff_hot | met, reference alone |
-| time from the start of a 10 us VIN ramp until ibias_buf stays within 1% of its final value | at most 50 | | 32.612 | us | ss_cold | met, reference alone |
-| 1 when the clamp comparator releases the clamp, in every sample of the fixed-seed mismatch run | at least 1 | 1 | 1 |  | tt cout=1u iload=10m sample 1 | met |
-| hold at the end of power-on, in every sample of the fixed-seed mismatch run | at least -0.1, at most 0.4 | -4.7932e-06 | -1.1253e-06 | V | tt cout=1u iload=10m sample 5 | met |
-| power-on settling time, in every sample of the fixed-seed mismatch run | at most 100 | 53.657 | 54.806 | us | tt cout=1u iload=10m sample 2 | met |
+| Row | Limit | Extracted core | Schematic | Model | Unit | Where (extracted) | Status |
+|---|---|---|---|---|---|---|---|
+| lowest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at least 1.755 | 1.7918 | 1.7919 | 1.7946 | V | ss_cold temp=85 | met |
+| highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at most 1.845 | 1.8024 | 1.8025 | 1.8005 | V | ff_hot temp=27 | met |
+| VOUT at the lowest code, below the mid code | at least 4 | 4.8897 | 4.9094 | 4.905 | % | ss_cold | met |
+| VOUT at the highest code, above the mid code | at least 4 | 4.2846 | 4.2848 | 4.292 | % | ss_cold | met |
+| smallest step between adjacent codes, signed in code order | at least 0.3 | 0.59283 | 0.61068 | 0.6129 | % | ss_cold | met |
+| largest step between adjacent codes | at most 0.8 | 0.61504 | 0.61502 | 0.6144 | % | ff_hot | met |
+| 1 when every step raises VOUT | at least 1 | 1 | 1 | 1 |  | tt | met |
+| VOUT settled at 0.1 mA minus its minimum after the step, 100 nF | at most 50 | 26.662 | 26.485 | 26.81 | mV | ss_cold esr=0 | met |
+| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.8003 | 1.8003 | 1.8003 | V | tt | met |
+| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.7946 | 1.7946 | 1.7946 | V | ss_cold | met |
+| regulator loop, broken where every feedback path passes | at least 50 | 55.944 | 54.967 | – | deg | ff_hot cout=1u esr=0 iload=0.1m | met |
+| magnitude of the VOUT change over VIN from 3.0 to 3.6 V at 10 mA | at most 5 | 0.4 | 0.35 | – | mV/V | ss_cold temp=85 | met |
+| time from the start of the ramp after which VOUT stays within 1% of the deck's own operating point at the final supply and load | at most 100 | 69.667 | 69.362 | – | us | ss_cold cout=1u iload=10m | met |
+| highest VOUT during power-on | at most 2 | 1.8106 | 1.8105 | – | V | ff_hot cout=1u iload=0.1m | met |
+| VIN current at no load, from a settled transient | at most 120 | 101.99 | 101.97 | – | uA | tt | met |
+| bandgap op-amp loop with the core as its load | at least 45 |  | 58.245 | – | deg | ff_hot | met, reference alone |
+| time from the start of a 10 us VIN ramp until VREF stays within 1% of its final value | at most 50 |  | 13.7 | – | us | ss_cold | met, reference alone |
+| supply rejection at 10 kHz and 10 mA | at least 40 | 37.125 | 37.009 | – | dB | ss_cold cout=1u | missed (stretch) |
+| untrimmed VOUT error from 1.800 V, mean and 3 sigma of the fixed-seed mismatch run | at least -3, at most 3 | -2.847 | -2.5964 | – | % | tt, 3sigma of 30 samples | met (stretch) |
+| magnitude of the model's undershoot error against the transistors at the same corner | at most 20 | 4.73 | 5.5 | – | % | ff_hot | met, model against extracted |
+| self-checking mixed-signal bench around the model | at most 0 |  | – | 0 |  | tt | met, around the model fitted at tt |
+| outputs that are unknown after reset in Icarus | at most 0 | 0 | – | – |  | tt | met, logic |
+| detailed-route violations of the stock OpenROAD flow | at most 0 | 0 | – | – |  | tt | met, logic |
+| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 | 797.32 | – | – | ns | tt | met, logic |
+| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.1859 | – | – | ns | tt | met, logic |
+| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 | 799.15 | – | – | ns | tt | met, logic |
+| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.1678 | – | – | ns | tt | met, logic |
+| highest hold level after VIN steps from 3.6 to 3.0 V in 1 us at 10 mA, well under the threshold of the switches it drives | at least -0.1, at most 0.4 | 2.0794e-07 | 1.7312e-07 | – | V | ss_cold | met |
+| clamp latch output at the end of power-on, 0 V once released | at least -0.1, at most 0.4 | -0.0001514 | -1.0359e-05 | – | V | ss_cold cout=1u iload=10m | met |
+| 1 when the clamp comparator, not the backstop timer, releases the Rz-Cc clamp at power-on | at least 1 | 1 | 1 | – |  | tt cout=100n iload=0.1m | met |
+| regulator loop at 0 mA (divider current only), 1 uF, zero ESR | at least 50 | 21.004 | 20.542 | – | deg | ff_hot cout=1u esr=0 iload=0 | missed (stretch) |
+| bias loop of the reference (vref over R4 into ibias_buf), broken at its output device's gate | at least 45 |  | 87.412 | – | deg | ff_hot | met, reference alone |
+| time from the start of a 10 us VIN ramp until ibias_buf stays within 1% of its final value | at most 50 |  | 32.612 | – | us | ss_cold | met, reference alone |
+| 1 when the clamp comparator releases the clamp, in every sample of the fixed-seed mismatch run | at least 1 | 1 | 1 | – |  | tt cout=1u iload=10m sample 1 | met |
+| hold at the end of power-on, in every sample of the fixed-seed mismatch run | at least -0.1, at most 0.4 | -4.7932e-06 | -1.1253e-06 | – | V | tt cout=1u iload=10m sample 5 | met |
+| power-on settling time, in every sample of the fixed-seed mismatch run | at most 100 | 53.657 | 54.806 | – | us | tt cout=1u iload=10m sample 2 | met |
+| undershoot of the Verilog-A model on the wake-up step (100 nF, ESR 0.3 ohm), with parameters fitted at the corner | at most 50 |  | 25.09 | 25.43 | mV | ss_cold | met, model fitted on extracted cells |
+| known outputs after reset in Icarus that are not trim 0000 with done low | at most 0 | 0 | – | – |  | tt | met, logic |
 
 Margins: the phase margin is 55.9 degrees at the worst signed-off case
 (extracted), and 46.8 degrees at one crossing outside the signed-off corners
 (fast devices with high resistors and capacitors at 3.6 V and 85 °C, 10 mA,
 100 nF, zero ESR), which is listed as open (`doc/crossings.rst`). The
 undershoot is at most 26.7 mV, and power-on settles within 1% by 69.7 µs.
+The model's undershoot is within 4.8% of the transistors' at every corner.
 The no-load margin of 21 to 23 degrees is printed as a stretch row of the
 project's own and is not held to 50 degrees. The stretch row on supply
 rejection reads 37.1 dB at ss_cold with 1 µF, under its 40 dB.
@@ -142,12 +150,12 @@ stay out of CI and their results are recorded:
 
 | Command | What it does | Recorded in |
 |---|---|---|
-| `make schematic-column` | every bench with the drawn cells as schematics | the results table below |
+| `make schematic-column` | every bench with the drawn cells as schematics | the results table above, `doc/datasheet.rst` |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges | `doc/crossings.rst` |
 | `make mismatch-groups` | the mismatch run with one group's mismatch at a time | `doc/mismatch.rst` |
 | `make layout-images` | pictures of the drawn cells (with `PYTHON_EXE` set to a Python that has the klayout module) | `doc/images/` |
 | `make datasheet-plots` | the datasheet's curves, from their own runs with the drawn core extracted | `doc/images/`, `doc/datasheet.rst` |
-| `make model-column` | the rows that the model describes, on the model fitted at each corner | the results table below, `doc/datasheet.rst` |
+| `make model-column` | the rows that the model describes, on the model fitted at each corner | the results table above, `doc/datasheet.rst` |
 | `make model-records` | load-step trains and line steps on the model at each corner, one transistor train at tt | `doc/model_records.rst` |
 | `make trim-settle` | a -8 trim step at 0.1 mA and 1 µF, model against transistors at each corner | `doc/datasheet.rst`, `doc/design_review.rst` |
 | `make flow` | the stock OpenROAD flow of the trim-search logic alone, into `build/flow` | |
