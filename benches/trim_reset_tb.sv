@@ -50,6 +50,19 @@ module trim_reset_tb;
         end
     endtask
 
+    // reset with unknown inputs, released between clock edges
+    task automatic reset_unknown(input string where);
+        rst_n = 1'b0;
+        start = 1'bx;
+        above = 1'bx;
+        #1;
+        check({where, ", reset low"});
+        check_cycles({where, ", reset low"}, 3);
+        #(PERIOD / 3);
+        rst_n = 1'b1;
+        check_cycles({where, ", inputs unknown"}, 8);
+    endtask
+
     initial begin
         // power-up reset with unknown inputs, released between clock edges; the
         // reset is driven from unknown to low after time zero so that the
@@ -78,15 +91,7 @@ module trim_reset_tb;
 
         // reset in the middle of the second bit, inputs unknown from then on
         #(PERIOD / 7);
-        rst_n = 1'b0;
-        start = 1'bx;
-        above = 1'bx;
-        #1;
-        check("mid-search, reset low");
-        check_cycles("mid-search, reset low", 3);
-        #(PERIOD / 3);
-        rst_n = 1'b1;
-        check_cycles("mid-search, inputs unknown", 8);
+        reset_unknown("mid-search");
         start = 1'b0;
         above = 1'b1;
         check_cycles("mid-search, inputs known", 2 * WAIT_CYCLES);
@@ -104,15 +109,7 @@ module trim_reset_tb;
             $display("error: a held start began another search (trim %b, done %b)", trim, done);
         start = 1'b0;
         #(PERIOD / 5);
-        rst_n = 1'b0;
-        start = 1'bx;
-        above = 1'bx;
-        #1;
-        check("after done, reset low");
-        check_cycles("after done, reset low", 3);
-        #(PERIOD / 3);
-        rst_n = 1'b1;
-        check_cycles("after done, inputs unknown", 8);
+        reset_unknown("after done");
 
         $display("samples checked: %0d", samples);
         $display("unknown_outputs = %0d", unknown);
