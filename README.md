@@ -163,29 +163,31 @@ stay out of CI and their results are recorded:
 ## Bench times
 
 Times are from the same CI run on 8 cores. Each run is one single-threaded
-ngspice process, and its wall time, taken from the file times of its run
-folder, bounds its CPU time. With the drawn core extracted a run takes eight
-to nine times as long as in the previous CI run, which simulated every cell
-as a schematic. The regulator's spec check took
-1,196 s of wall time and its planted fault 377 s, and the whole of `.ci/run`
-28 min 19 s of wall time and 173 min of user CPU time, so a 2-core machine
-needs about 90 minutes.
+ngspice or Icarus process, except the flow, which runs its tools on two
+threads, and its wall time is taken from the file times of its run folder. The regulator's spec
+check took 817 s of wall time and its three planted faults 470 s, and the
+whole of `.ci/run` 22 min 52 s of wall time and 124 min of user CPU time,
+so a 2-core machine needs a little over an hour.
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 32 | 2402 | 91.2 |
-| mismatch | 30 | 1473 | 72.9 |
-| trim | 3 | 1266 | 469.8 |
-| load | 9 | 1254 | 159.4 |
-| step | 9 | 1209 | 162.1 |
-| line | 9 | 1028 | 127.4 |
-| loop | 39 | 380 | 16.5 |
-| line_step | 3 | 112 | 38.4 |
-| psrr | 6 | 42 | 10.8 |
-| iq | 1 | 37 | 37.4 |
-| reference_loop | 3 | 11 | 3.8 |
-| reference_start | 3 | 9 | 3.8 |
-| bias_loop | 3 | 8 | 2.8 |
+| startup | 32 | 1550 | 55.7 |
+| trim | 3 | 824 | 298.5 |
+| step | 9 | 781 | 112.2 |
+| mismatch | 30 | 773 | 30.5 |
+| load | 9 | 688 | 82.4 |
+| line | 9 | 670 | 81.9 |
+| loop | 39 | 304 | 13.8 |
+| model | 3 | 276 | 100.7 |
+| trim_logic | 1 | 193 | 193.4 |
+| line_step | 3 | 73 | 25.2 |
+| trim_flow | 1 | 69 | 69.3 |
+| psrr | 6 | 27 | 6.7 |
+| iq | 1 | 27 | 26.6 |
+| reference_loop | 3 | 11 | 4.0 |
+| bias_loop | 3 | 9 | 3.0 |
+| reference_start | 3 | 8 | 2.7 |
+| trim_reset | 1 | 0 | 0.2 |
 
 ## Contents
 
