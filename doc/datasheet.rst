@@ -422,8 +422,9 @@ and the overrun is listed as open in ``signoff/pending``.
 Trim
 ----
 
-The divider's 16 taps move VOUT in steps of 0.59 to 0.62% from 4.89% below
-to 4.28% above the mid code, at every corner (extracted, ``trim`` bench).
+The divider's 16 taps move VOUT in steps of 0.59 to 0.62%, and the end
+codes reach at least 4.89% below and 4.28% above the mid code at every
+corner (extracted, ``trim`` bench).
 The codes at tt and 10 mA, from the ``trim`` plot of
 ``make datasheet-plots`` (extracted):
 
@@ -539,8 +540,8 @@ pins. Its equations are:
   sourcing only;
 - divider: VOUT/fb = ``ratio·(1 + step·code)`` and a resistance ``rdiv``.
 
-The ``model`` bench of the sign-off fits every parameter at the corner
-from block simulations (``benches/model_fit.py``): the opened core with ea and
+The ``model`` bench of the sign-off fits every parameter but the trim
+pins' threshold at the corner from block simulations (``benches/model_fit.py``): the opened core with ea and
 pg held by sources gives the OTA's transfer, output range, admittance
 (Rz, Cc, C at ea) and transconductance pole, the follower's and the pass
 array's current laws and the capacitance at the pass gate; the divider gives
