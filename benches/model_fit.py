@@ -269,21 +269,26 @@ def run_ngspice(deck_name, folder, values, run_name=None):
     if left:
         raise MeasureError(f"{deck_name}: tokens left unfilled: {', '.join(left)}")
     run_name = run_name or os.path.basename(deck_name)[:-3]
-    path = os.path.join(folder, run_name + ".sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(folder, run_name + ".sp"), "w") as handle:
         handle.write(text)
-    log = os.path.join(folder, run_name + ".log")
+    return simulate(run_name + ".sp", folder)
+
+
+def simulate(deck, folder):
+    """Run ngspice in batch on a deck in folder; any error line voids the run."""
+    log = os.path.splitext(deck)[0] + ".log"
     environment = dict(os.environ, ROOT=ROOT)
-    result = subprocess.run(["ngspice", "-b", "-o", log, run_name + ".sp"], cwd=folder, env=environment,
+    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, env=environment,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if not os.path.isfile(log):
-        raise MeasureError(f"{run_name}: ngspice wrote no log (exit {result.returncode})")
-    with open(log) as handle:
+    path = os.path.join(folder, log)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{deck}: ngspice wrote no log (exit {result.returncode})")
+    with open(path) as handle:
         output = handle.read()
     bad = [line for line in output.splitlines()
            if line.lower().lstrip().startswith("error") or "error:" in line.lower()]
     if result.returncode != 0 or bad:
-        raise MeasureError(f"{run_name} failed: {'; '.join(bad[:3]) or result.returncode}")
+        raise MeasureError(f"{deck} failed: {'; '.join(bad[:3]) or result.returncode}")
     return output
 
 

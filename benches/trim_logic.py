@@ -10,13 +10,12 @@ import time
 from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model_fit import DEFAULTS, fit_corner, model_card  # noqa: E402
+from model_fit import DEFAULTS, OSDI, fit_from_environment, model_card, simulate  # noqa: E402
 from waveform import MeasureError, fail, read_wrdata, signoff_dir  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "trim_search.sv")
 WRAPPER = os.path.join(ROOT, "benches", "trim_logic_top.sv")
-MODEL = os.path.join(ROOT, "model", "bitreg.va")
 
 TARGET = 1.800
 CODES = list(range(-8, 8))
@@ -211,47 +210,24 @@ def outcome(time_points, data, vcore, start):
     return final, rise, early
 
 
-def run_ngspice(deck, folder):
-    log = deck[:-4] + ".log"
-    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    path = os.path.join(folder, log)
-    if not os.path.isfile(path):
-        raise MeasureError(f"{deck}: ngspice wrote no log")
-    with open(path) as handle:
-        output = handle.read()
-    bad = [line for line in output.splitlines() if line.lower().lstrip().startswith("error") or "error:" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise MeasureError(f"{deck} failed: {'; '.join(bad[:3]) or result.returncode}")
-
-
-def model_params(folder):
-    """The fitted card at signoff's corner, else the model's defaults."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
+def model_params():
+    """The card fitted at signoff's corner, else the model's defaults."""
+    if not os.environ.get("SIGNOFF_HEADER"):
         return dict(DEFAULTS)
-    try:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as problem:
-        raise MeasureError(f"the corner is not set ({problem})") from None
-    vcore = float(os.environ.get("SIGNOFF_VCORE", "1.8"))
-    return fit_corner(header, netlist, os.path.join(folder, "fit"), vdd, temp, vcore)
+    return fit_from_environment()[0]
 
 
 def build(folder):
-    for tool in ("ngspice", "openvaf", "iverilog"):
+    """The logic for d_cosim; the model is the one that make model compiles."""
+    for tool in ("ngspice", "iverilog"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} not found")
-    osdi = os.path.join(folder, "bitreg.osdi")
-    steps = [["openvaf", MODEL, "-o", osdi],
-             ["iverilog", "-g2012", "-o", os.path.join(folder, "trim_logic.vvp"), RTL, WRAPPER]]
-    for command in steps:
-        done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise MeasureError(f"{command[0]} failed: {(done.stderr or done.stdout).strip()[:500]}")
-    return osdi
+    if not os.path.isfile(OSDI):
+        raise MeasureError(f"{OSDI} is missing; run make model")
+    command = ["iverilog", "-g2012", "-o", os.path.join(folder, "trim_logic.vvp"), RTL, WRAPPER]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:500]}")
 
 
 def run_case(case, params, folder, settings):
@@ -268,9 +244,9 @@ def run_case(case, params, folder, settings):
         runs += ["op", f"echo {code} $&v(vout) >> dc_{case.name}.txt"]
     deck = f"dc_{case.name}.cir"
     with open(os.path.join(folder, deck), "w") as handle:
-        handle.write(DC_DECK.format(osdi="bitreg.osdi", card=card, temp=settings["temp"], network=network,
+        handle.write(DC_DECK.format(osdi=OSDI, card=card, temp=settings["temp"], network=network,
                                     target=TARGET, result=f"dc_{case.name}.txt", runs="\n".join(runs)))
-    run_ngspice(deck, folder)
+    simulate(deck, folder)
     vout = read_dc(os.path.join(folder, f"dc_{case.name}.txt"))
 
     # the search
@@ -279,14 +255,14 @@ def run_case(case, params, folder, settings):
     deck = f"search_{case.name}.cir"
     with open(os.path.join(folder, deck), "w") as handle:
         handle.write(TRANSIENT_DECK.format(
-            osdi="bitreg.osdi", card=card, temp=settings["temp"], network=network,
+            osdi=OSDI, card=card, temp=settings["temp"], network=network,
             threshold=f"{threshold(vout):.6f}", vcore=vcore, period=CLOCK_PERIOD,
             half_period=CLOCK_PERIOD / 2, high_time=CLOCK_PERIOD / 2 - 10e-9,
             reset=RESET_RELEASE, reset_edge=RESET_RELEASE + 10e-9,
             start=START_RISE, start_edge=START_RISE + 10e-9, stop=START_FALL, stop_edge=START_FALL + 10e-9,
             in_low=f"{vcore / 3:.3f}", in_high=f"{2 * vcore / 3:.3f}", logic="trim_logic.vvp",
             end=f"{end:.6g}", result=f"search_{case.name}.txt"))
-    run_ngspice(deck, folder)
+    simulate(deck, folder)
     time_points, data = read_wrdata(os.path.join(folder, f"search_{case.name}.txt"), COLUMNS)
     if time_points[-1] < end - CLOCK_PERIOD / 2:
         raise MeasureError(f"{deck}: the run ends at {time_points[-1]:.4g} s, before {end:.4g} s")
@@ -309,7 +285,7 @@ def main():
             "wait": wait_cycles(),
         }
         build(folder)
-        params = model_params(folder)
+        params = model_params()
         print(f"model card: {'fitted at ' + os.environ.get('SIGNOFF_CORNER', '?') if os.environ.get('SIGNOFF_HEADER') else 'defaults'}, "
               f"wait {settings['wait']} cycles, fit and build {time.time() - started:.1f} s")
         failures = 0

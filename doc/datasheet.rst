@@ -14,8 +14,9 @@ search for the trim code from an external comparison.
 
 The design is built around the undershoot when the core wakes and its load
 steps from 0.1 to 10 mA in 100 ns on 100 nF. The loop is fast enough in the
-mid band (about 20 times gain from fb to the pass gate) that this undershoot
-stays under 27 mV at every corner.
+mid band (gm_ea·Rz of about 17 from fb to ea, from the ``model`` bench's fit
+at tt) that this undershoot stays under 27 mV at every corner (extracted,
+``step`` bench of the CI run).
 
 ::
 
@@ -464,7 +465,8 @@ wanted VOUT and feeds its output to ``above``. The sequence is:
    trial step is taken back. The next trial adds the next lower step (±4,
    ±2, ±1 codes from the mid code).
 3. After the fourth bit the code stays on ``trim`` and ``done`` rises, about
-   8.2 ms after the start edge.
+   8.2 ms after the start edge (``trim_logic`` bench of the CI run, logic
+   around the model).
 
 The wait covers the slowest move the search makes. A move down at 0.1 mA and
 1 µF is slow because the pass array only sources current and VOUT drains
@@ -580,9 +582,10 @@ steps) are in ``doc/model_records.rst``.
 Curves
 ------
 
-All curves are from ``make datasheet-plots`` (``doc/plot_datasheet.py``),
+The curves are from ``make datasheet-plots`` (``doc/plot_datasheet.py``),
 with error_amp, gate_buffer and pass_array extracted and the other cells as
-schematics; each picture names its run.
+schematics, except the last, which is noted below it; each picture names
+its run.
 
 .. image:: images/wakeup_step.png
 
@@ -606,7 +609,9 @@ Line and load regulation.
 
 .. image:: images/model_train.png
 
-A 10 kHz load-step train at tt, model against transistors.
+A 10 kHz load-step train at tt, the model fitted on the extracted cells
+against the transistors with the drawn cells extracted (``make
+model-records``, which runs ``doc/plot_datasheet.py model_train``).
 
 Layout
 ------

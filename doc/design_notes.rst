@@ -409,7 +409,8 @@ Held start ran a second search
 Wait too short at ss_cold
    The first wait of 1,536 cycles (1.536 ms) came from the model at tt. The
    model's -8 step at 0.1 mA and 1 uF settles within a quarter step in
-   1.30 ms at tt and 1.48 ms at ss_cold (transistors 1.27 and 1.45 ms), so a
+   1.30 ms at tt and 1.48 ms at ss_cold (transistors 1.27 and 1.45 ms,
+   extracted, ``make trim-settle``), so a
    move back to the mid code at the start of a repeated search would leave
    50 us of margin. The wait is now 2,048 cycles.
 
@@ -425,8 +426,15 @@ Slacks read as zero
    fails on a slack of a whole period or more, which means no path was
    timed.
 
+Mixed-signal run cut short
+   The first trim_logic runs stopped with the run ending before its end
+   time, because ngspice's linearize stops at a whole step and the end time
+   was not a whole number of clock periods. The end time is now rounded up
+   to a whole clock period.
+
 Slow corner chosen by temperature
-   On the routed design ss_n40C_1v60 gave 797.289 ns of setup slack against
+   On the routed design of the first state machine (``trim_flow`` bench,
+   routed and extracted by the flow) ss_n40C_1v60 gave 797.289 ns of setup slack against
    797.419 ns at ss_100C_1v60, so at 1.60 V the cold file is the slower one.
    The flow times ss_n40C_1v60 and ff_n40C_1v95, which bound the core's
    1.755 to 1.845 V over -40 to 85 C.

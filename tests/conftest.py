@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -8,8 +9,6 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 def run_without_tools(script, folder):
     """Run a bench script with an empty PATH, so that every tool it calls is missing."""
-    import subprocess
-
     return subprocess.run([sys.executable, script],
                           env={**os.environ, "SIGNOFF_DIR": str(folder), "PATH": str(folder)},
                           capture_output=True, text=True)

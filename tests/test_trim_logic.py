@@ -122,7 +122,7 @@ def test_wait_cycles(tmp_path):
 def test_failed_deck_fails(tmp_path):
     (tmp_path / "broken.cir").write_text("broken deck\nx1 a b nothing\n.op\n.end\n")
     with pytest.raises(MeasureError):
-        trim_logic.run_ngspice("broken.cir", str(tmp_path))
+        trim_logic.simulate("broken.cir", str(tmp_path))
 
 
 def test_missing_tool_fails(tmp_path):

@@ -96,9 +96,10 @@ Margins: the phase margin is 55.9 degrees at the worst signed-off case
 (fast devices with high resistors and capacitors at 3.6 V and 85 °C, 10 mA,
 100 nF, zero ESR), which is listed as open (`doc/crossings.rst`). The
 undershoot is at most 26.7 mV, and power-on settles within 1% by 69.7 µs.
-The model's undershoot is within 4.8% of the transistors' at every corner.
+The model's undershoot is within 4.8% of the transistors' at every corner
+(`model` bench of the CI run, fitted on the extracted cells).
 The no-load margin of 21 to 23 degrees is printed as a stretch row of the
-project's own and is not held to 50 degrees. The stretch row on supply
+project's own, is not held to 50 degrees, and is listed in `signoff/pending`. The stretch row on supply
 rejection reads 37.1 dB at ss_cold with 1 µF, under its 40 dB.
 
 The drawn cells are signed off in configurations of their own, each with one
