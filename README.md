@@ -166,28 +166,28 @@ stay out of CI and their results are recorded:
 Times are from the same CI run on 8 cores. Each run is one single-threaded
 ngspice or Icarus process, except the flow, which runs its tools on two
 threads, and its wall time is taken from the file times of its run folder. The regulator's spec
-check took 817 s of wall time and its three planted faults 470 s, and the
-whole of `.ci/run` 22 min 52 s of wall time and 124 min of user CPU time,
+check took 864 s of wall time and its three planted faults 475 s, and the
+whole of `.ci/run` 23 min 56 s of wall time and 131 min of user CPU time,
 so a 2-core machine needs a little over an hour.
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 32 | 1550 | 55.7 |
-| trim | 3 | 824 | 298.5 |
-| step | 9 | 781 | 112.2 |
-| mismatch | 30 | 773 | 30.5 |
-| load | 9 | 688 | 82.4 |
-| line | 9 | 670 | 81.9 |
-| loop | 39 | 304 | 13.8 |
-| model | 3 | 276 | 100.7 |
-| trim_logic | 1 | 193 | 193.4 |
-| line_step | 3 | 73 | 25.2 |
-| trim_flow | 1 | 69 | 69.3 |
-| psrr | 6 | 27 | 6.7 |
-| iq | 1 | 27 | 26.6 |
-| reference_loop | 3 | 11 | 4.0 |
-| bias_loop | 3 | 9 | 3.0 |
-| reference_start | 3 | 8 | 2.7 |
+| startup | 32 | 1607 | 61.0 |
+| load | 9 | 908 | 111.5 |
+| step | 9 | 811 | 99.1 |
+| trim | 3 | 800 | 305.1 |
+| mismatch | 30 | 773 | 33.2 |
+| line | 9 | 716 | 89.0 |
+| loop | 39 | 306 | 16.7 |
+| model | 3 | 267 | 97.4 |
+| trim_logic | 1 | 190 | 190.4 |
+| trim_flow | 1 | 68 | 68.2 |
+| line_step | 3 | 66 | 22.7 |
+| psrr | 6 | 29 | 7.4 |
+| iq | 1 | 27 | 26.9 |
+| reference_loop | 3 | 10 | 3.5 |
+| bias_loop | 3 | 9 | 3.2 |
+| reference_start | 3 | 8 | 2.6 |
 | trim_reset | 1 | 0 | 0.2 |
 
 ## Contents
