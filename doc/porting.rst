@@ -99,21 +99,24 @@ Bias outputs
 Temperature coefficient of res_xhigh_po
 ---------------------------------------
 
-The kit's card gives the resistor body tc1 = −1.47·10⁻³/K − 5·10⁻⁷·var_mult·2000
-and tc2 = 2.7·10⁻⁶/K² (tnom 25 °C), with var_mult 0 at the typical resistor
-corner and about ±0.15 at the high and low ones, but ngspice does not apply
-them. An earlier version of this note took R_sheet for the second term of
-tc1, which gave −2.47·10⁻³/K and overstated the factors (1.172 at −40 °C,
-0.862 at 85 °C). Every res_xhigh_po length is now written as its drawn length
-times ``xhigh``, the card's factor at the corner's temperature and resistor
-corner, which each corner passes as a parameter:
+The combined model card that the simulations load gives the resistor body
+tc1 = −1.47·10⁻³/K − 5·10⁻⁷·r_s and tc2 = 2.7·10⁻⁶/K² (tnom 25 °C), where r_s
+is the corner's sheet resistance (2000 Ω/sq at the typical resistor corner,
+2300 at the high and 1700 at the low one), so tc1 is −2.47·10⁻³/K at typical.
+ngspice does not apply the body coefficient. An earlier version of this note
+took tc1 = −1.47·10⁻³/K from the kit's older source card, which is not the
+card that is simulated, and understated the factors (1.117 at ss_cold, 0.931
+at ff_hot). Every res_xhigh_po length is written as its drawn length times
+``xhigh``, the loaded card's factor 1 + tc1·(T − 25) + tc2·(T − 25)² at the
+corner's temperature and resistor corner, which each corner passes as a
+parameter:
 
 =========  ===========  =============  =========
 Corner     T (°C)       resistor       xhigh
 =========  ===========  =============  =========
-tt         27           typical        0.9971
-ss_cold    −40          high           1.1167
-ff_hot     85           low            0.9305
+tt         27           typical        0.9951
+ss_cold    −40          high           1.1817
+ff_hot     85           low            0.8705
 =========  ===========  =============  =========
 
 A row that sweeps temperature inside a corner (load, line) keeps its
