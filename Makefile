@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-CELLS := bandgap_core bandgap_opamp bandgap_startup error_amp power_on gate_buffer pass_array trim_divider
+CELLS := bandgap_core bandgap_opamp bandgap_startup brownout error_amp power_on gate_buffer pass_array trim_divider
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := error_amp gate_buffer pass_array

@@ -8,7 +8,7 @@ xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
 * res_xhigh_po can give a false operating point of hundreds of volts, so
 * every operating point starts from the working state
 * the kick resistors end on switches that are off, so their far ends float too
-.nodeset v(xdut.xcore.vref)=1.22 v(vout)=1.8 v(xdut.xcore.hold)=0 v(xdut.xcore.xpon.clamp_on)=0
+.nodeset v(xdut.xcore.xmon.state)=0 v(xdut.xcore.vref)=1.22 v(vout)=1.8 v(xdut.xcore.hold)=0 v(xdut.xcore.xpon.clamp_on)=0
 + v(xdut.xcore.xref.na)=0.7 v(xdut.xcore.xref.nb)=0.7 v(xdut.xcore.xref.xcore.e2)=0.64
 + v(xdut.xcore.xref.xstart.nkr)=1.22 v(xdut.xcore.xref.xstart.nkr2)=0.75
 
