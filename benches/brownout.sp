@@ -25,11 +25,11 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.xcore.hold) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
-* a 100 ns largest step let the reference fall into a false state of res_xhigh_po
-* (vref near 5 V) at the release of hold at ff_hot, so the step is held to 20 ns
+* the same 100 ns largest step as the line step, which keeps power-on out of
+* the false states of res_xhigh_po
 let back = 152u + width
 let stop = back + 300u
-tran 10n $&stop 0 20n
+tran 10n $&stop 0 100n
 meas tran vref_before avg v(xdut.xcore.vref) from=130u to=150u
 meas tran clamp_before avg v(xdut.xcore.xpon.clamp_on) from=130u to=150u
 meas tran vout_before avg v(vout) from=130u to=150u

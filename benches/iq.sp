@@ -2,10 +2,16 @@ bitreg quiescent current at no load
 .include $ROOT/spice/bitreg.spice
 .param esr=0.1 cout=100n
 
-* power-on first, then the current of the settled circuit
-vsupply supply 0 pwl(0 0 10u {vdd})
+* a checked operating point, then a short transient from it; the current is
+* averaged only where VOUT has stopped moving
+vsupply supply 0 dc {vdd}
 rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
+* res_xhigh_po can give a false operating point of hundreds of volts, so
+* the operating point starts from the working state
+.nodeset v(xdut.xcore.xmon.state)=0 v(xdut.xcore.vref)=1.22 v(vout)=1.8 v(xdut.xcore.hold)=0 v(xdut.xcore.xpon.clamp_on)=0
++ v(xdut.xcore.xref.na)=0.7 v(xdut.xcore.xref.nb)=0.7 v(xdut.xcore.xref.xcore.e2)=0.64
++ v(xdut.xcore.xref.xstart.nkr)=1.22 v(xdut.xcore.xref.xstart.nkr2)=0.75
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
@@ -16,25 +22,18 @@ lbond vout pad 1n
 resr pad cap {max(esr, 1u)}
 cout cap 0 {cout}
 
+.include $ROOT/benches/op_check.inc
+
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 save v(vout) i(vsupply) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
-* a 2 us largest step let power-on land res_xhigh_po in a false state of
-* several volts at ff_hot, so the step is held to 100 ns
-tran 100n 500u 0 100n
-meas tran supply_current avg i(vsupply) from=400u to=500u
-meas tran vout_start avg v(vout) from=400u to=410u
-meas tran vout_end avg v(vout) from=490u to=500u
-meas tran vref_end avg v(xdut.xcore.vref) from=400u to=500u
-meas tran clamp_end avg v(xdut.xcore.xpon.clamp_on) from=400u to=500u
-let iq = -1e6 * supply_current
-let drift_mv = 1000 * (vout_end - vout_start)
-if (vref_end > 1.1) & (vref_end < 1.35) & (clamp_end < 0.4) & (vout_end > 1.5)
-  echo "iq_ua = $&iq"
-  echo "vout_0ma = $&vout_end"
-  echo "vout_drift_mv = $&drift_mv"
+if $op_ok
+  tran 100n 200u 0 100n
+  wrdata iq.txt v(vout) i(vsupply) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 else
-  echo "error: power-on did not reach the working state"
+  echo "error: no valid operating point"
 end
 .endc
 .end

@@ -15,8 +15,10 @@ iz 0 vref dc 0 ac 0
 .nodeset v(vref)=1.22 v(xref.na)=0.7 v(xref.nb)=0.7 v(xref.xcore.e2)=0.65
 
 * loads: soft-start RC of the error amplifier, consumers' diodes
-rss vref ss 2meg
-css ss 0 6p
+* the soft start as drawn in power_on: R2 and the 12.6 pF stack of C3 and C4
+xrss vref ss 0 sky130_fd_pr__res_high_po W=0.35 L=634 mult=1 m=1
+xcss1 ss 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=5 m=5
+xcss2 0 ss sky130_fd_pr__cap_mim_m3_2 W=25 L=25 MF=5 m=5
 xdea iea iea vin vin sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xdbuf ibuf ibuf vin vin sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 

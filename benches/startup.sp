@@ -1,9 +1,10 @@
-bitreg power-on, 10 us ramp of VIN to the corner supply
+bitreg power-on, ramp of VIN to the corner supply (10 us unless the row sets ramp)
 .include $ROOT/spice/bitreg.spice
-.param esr=0.1 cout=100n iload=10m
+.param esr=0.1 cout=100n iload=10m ramp=10u
 
 * dc value for the final operating point, ramp for the transient
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+.csparam ramp={ramp}
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsupply supply vin 0.1
 xdut vin vout 0 trim0 trim1 trim2 trim3 bitreg
 * res_xhigh_po can give a false operating point of hundreds of volts, so
@@ -37,8 +38,9 @@ let rc_final = v(xdut.xcore.rc)
 echo "vout_op = $&vout_final"
 echo "rc_op = $&rc_final"
 let vref_final = v(xdut.xcore.vref)
+let ramp_time = ramp
 if $op_ok
-  print vout_final rc_final vref_final > startup_op.txt
+  print vout_final rc_final vref_final ramp_time > startup_op.txt
 else
   echo "error: no valid operating point at the final supply"
 end
@@ -48,7 +50,8 @@ option gmin=1e-12
 
 * a 200 ns step left the ss_cold and ff_hot cases 5 to 60 us off their
 * converged settling times, so the step is held to 20 ns
-tran 10n 200u 0 20n
+let stop = ramp + 190u
+tran 10n $&stop 0 20n
 wrdata startup.txt v(vout) v(xdut.xcore.rc) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on) v(xdut.xcore.ea) v(xdut.xcore.vref) v(xdut.xcore.xpon.trip)
 .endc
 .end

@@ -1,4 +1,7 @@
-"""Reset test of the trim-search logic in Icarus: outputs left unknown after each reset."""
+"""Reset test of the trim-search logic in Icarus: outputs left unknown after each reset.
+
+With --netlist, the same testbench runs a routed gate-level netlist on the kit's cell models.
+"""
 
 import os
 import re
@@ -37,12 +40,31 @@ def parse(text):
     return result
 
 
-def run(folder, sources=SOURCES):
+def cell_models():
+    """Functional Verilog models of the standard cells, from the kit under PDK_ROOT."""
+    folder = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    models = [os.path.join(folder, name) for name in ("primitives.v", "sky130_fd_sc_hd.v")]
+    for path in models:
+        if not os.path.isfile(path):
+            raise MeasureError(f"no cell models: {path}")
+    return models
+
+
+def gate_sources(netlist):
+    if not os.path.isfile(netlist):
+        raise MeasureError(f"no netlist: {netlist}")
+    return [netlist, *cell_models(), SOURCES[1]]
+
+
+GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-DGATE_LEVEL"]
+
+
+def run(folder, sources=SOURCES, defines=()):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} not found")
     compiled = os.path.join(folder, "trim_reset.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-o", compiled, *sources], capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", *defines, "-o", compiled, *sources], capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
     simulation = subprocess.run(["vvp", "-n", compiled], capture_output=True, text=True, cwd=folder)
@@ -56,11 +78,17 @@ def run(folder, sources=SOURCES):
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     try:
+        if len(sys.argv) == 3 and sys.argv[1] == "--netlist":
+            sources, defines = gate_sources(sys.argv[2]), GATE_DEFINES
+        elif len(sys.argv) == 1:
+            sources, defines = SOURCES, ()
+        else:
+            raise MeasureError("usage: trim_reset.py [--netlist ROUTED.v]")
         if folder:
-            result = run(folder)
+            result = run(folder, sources, defines)
         else:
             with tempfile.TemporaryDirectory() as scratch:
-                result = run(scratch)
+                result = run(scratch, sources, defines)
     except MeasureError as error:
         fail(str(error))
     for name, value in result.items():

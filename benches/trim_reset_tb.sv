@@ -16,7 +16,12 @@ module trim_reset_tb;
     int wrong = 0;
     int samples = 0;
 
+    // the routed netlist keeps the default WAIT_CYCLES and has no parameter
+`ifdef GATE_LEVEL
+    trim_search dut (
+`else
     trim_search #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
+`endif
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
@@ -50,17 +55,34 @@ module trim_reset_tb;
         end
     endtask
 
-    // reset with unknown inputs, released between clock edges
+    // reset with unknown inputs, released between clock edges; the first
+    // sample leaves the routed netlist's reset path a twentieth of a period
     task automatic reset_unknown(input string where);
         rst_n = 1'b0;
         start = 1'bx;
         above = 1'bx;
-        #1;
+        #(PERIOD / 20);
         check({where, ", reset low"});
         check_cycles({where, ", reset low"}, 3);
         #(PERIOD / 3);
         rst_n = 1'b1;
         check_cycles({where, ", inputs unknown"}, 8);
+    endtask
+
+    // the cell models carry an unknown start into the state registers, where
+    // only a reset clears it, so the routed netlist gets a reset with known
+    // inputs after each phase of unknown inputs; the phases themselves are
+    // counted as on the RTL
+    task automatic settle_unknown_state();
+`ifdef GATE_LEVEL
+        start = 1'b0;
+        above = 1'b0;
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        #(PERIOD / 3);
+        rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+`endif
     endtask
 
     initial begin
@@ -78,6 +100,7 @@ module trim_reset_tb;
         start = 1'b0;
         above = 1'bx;
         check_cycles("power-up, above unknown", 4);
+        settle_unknown_state();
 
         // a search that moves trim away from the mid code
         above = 1'b0;
@@ -92,6 +115,7 @@ module trim_reset_tb;
         // reset in the middle of the second bit, inputs unknown from then on
         #(PERIOD / 7);
         reset_unknown("mid-search");
+        settle_unknown_state();
         start = 1'b0;
         above = 1'b1;
         check_cycles("mid-search, inputs known", 2 * WAIT_CYCLES);
@@ -110,6 +134,16 @@ module trim_reset_tb;
         start = 1'b0;
         #(PERIOD / 5);
         reset_unknown("after done");
+
+        // release 10 ps after a rising edge, inside the synchroniser's window
+        rst_n = 1'b0;
+        start = 1'b0;
+        above = 1'b0;
+        check_cycles("near an edge, reset low", 2);
+        @(posedge clk);
+        #0.01;
+        rst_n = 1'b1;
+        check_cycles("near an edge, released", 4);
 
         $display("samples checked: %0d", samples);
         $display("unknown_outputs = %0d", unknown);

@@ -170,3 +170,19 @@ foreach corner {slow fast} {
         puts [format "%s_%s_slack_ns = %.4f" $corner $check [dict get $slacks $corner $check]]
     }
 }
+
+# the reset test on the routed netlist with the kit's cell models
+set netlist [file join $results 6_final.v]
+set python [auto_execok python3]
+if {$python eq ""} {
+    fail "python3 not found"
+}
+if {[catch {exec {*}$python [file join $root benches trim_reset.py] --netlist $netlist 2>@1} text]} {
+    fail "gate-level reset test failed: $text"
+}
+foreach name {unknown_outputs wrong_reset_outputs} {
+    if {![regexp -line "^$name = (\\d+)\$" $text -> value]} {
+        fail "no $name from the gate-level reset test"
+    }
+    puts "gate_$name = $value"
+}

@@ -21,12 +21,24 @@ module trim_search #(
     logic [1:0] above_sync;
     logic [2:0] start_sync;
     logic start_edge;
+    logic [1:0] reset_sync;
+    logic reset_n;
 
     assign trim = {~code[3], code[2:0]};
 
-    // synchronisers
+    // reset asserted at once, released on the second clock edge after rst_n
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // synchronisers
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             above_sync <= 2'b00;
             start_sync <= 3'b000;
         end else begin
@@ -39,8 +51,8 @@ module trim_search #(
     assign start_edge = start_sync[1] & ~start_sync[2];
 
     // successive approximation, most significant bit first
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             code     <= 4'b1000;
             position <= 2'd3;
             count    <= '0;
