@@ -25,11 +25,12 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.xcore.hold) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
-* the same 100 ns largest step as the line step, which keeps power-on out of
-* the false states of res_xhigh_po
+* with a 100 ns largest step the reference fell into a false state of
+* res_xhigh_po (vref near 5 V, above VIN) at the release of hold at ff_hot, so
+* the step is held to 20 ns
 let back = 152u + width
 let stop = back + 300u
-tran 10n $&stop 0 100n
+tran 10n $&stop 0 20n
 meas tran vref_before avg v(xdut.xcore.vref) from=130u to=150u
 meas tran clamp_before avg v(xdut.xcore.xpon.clamp_on) from=130u to=150u
 meas tran vout_before avg v(vout) from=130u to=150u

@@ -28,7 +28,7 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.xcore.vref) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on)
+save v(vout) v(vin) v(xdut.xcore.vref) v(xdut.xcore.ss) v(xdut.xcore.hold) v(xdut.xcore.xpon.clamp_on)
 let vout_start = v(vout)
 echo "vout_op = $&vout_start"
 ac dec 20 10 100meg
@@ -37,11 +37,17 @@ meas ac psrr_10k find rejection at=10k
 meas ac psrr_100 find rejection at=100
 meas ac psrr_1meg find rejection at=1meg
 meas ac psrr_worst min rejection from=10 to=100meg
+let vref_rejection = -db(v(xdut.xcore.vref) / v(vin))
+meas ac vref_psrr_10k find vref_rejection at=10k
+let ss_rejection = -db(v(xdut.xcore.ss) / v(vin))
+meas ac ss_psrr_10k find ss_rejection at=10k
 if $op_ok
   echo "psrr_db = $&psrr_10k"
   echo "psrr_100hz_db = $&psrr_100"
   echo "psrr_1mhz_db = $&psrr_1meg"
   echo "psrr_worst_db = $&psrr_worst"
+  echo "vref_psrr_db = $&vref_psrr_10k"
+  echo "ss_psrr_db = $&ss_psrr_10k"
 else
   echo "error: no valid operating point"
 end

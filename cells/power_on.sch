@@ -422,8 +422,8 @@ C {devices/lab_pin.sym} 580 1600 0 0 {name=p244 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 620 1600 0 1 {name=p245 sig_type=std_logic lab=vss}
 T {latch reset by the timer} 560 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1600 0 0 {name=M33
-W=1
-L=2
+W=2
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -439,7 +439,7 @@ C {devices/lab_pin.sym} 820 1570 0 0 {name=p246 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=p247 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=p248 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 820 1600 0 1 {name=p249 sig_type=std_logic lab=vin}
-T {latch, weak pull-up} 760 1650 0 0 0.2 0.2 {}
+T {latch, four times M35: with hold low the latch comes up released, as the operating point needs; hold still sets it through M29} 760 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1600 0 0 {name=M34
 W=1
 L=2
@@ -479,8 +479,8 @@ C {devices/lab_pin.sym} 1180 1600 0 0 {name=p256 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1220 1600 0 1 {name=p257 sig_type=std_logic lab=vin}
 T {latch, weak pull-up} 1160 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1600 0 0 {name=M36
-W=1
-L=2
+W=2
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -496,7 +496,7 @@ C {devices/lab_pin.sym} 1420 1570 0 0 {name=p258 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1420 1630 0 0 {name=p259 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=p260 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=p261 sig_type=std_logic lab=vss}
-T {latch} 1360 1650 0 0 0.2 0.2 {}
+T {latch, four times M34, for the same reason} 1360 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1600 0 0 {name=M37
 W=4
 L=0.5
