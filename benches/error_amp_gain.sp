@@ -14,7 +14,7 @@ rss ref ss 800k
 * next stage: the follower with its own bias, hold low, driving the pass array
 xbuf vin 0 ea pg ibias_buf 0 gate_buffer
 ibuf ibias_buf 0 5u
-xpass vin pg vout pass_array
+xpass vin pg vout 0 pass_array
 vsense vout 0 1.8
 
 * slow servo from the pass current to fb sets ea at its 10 mA level; the

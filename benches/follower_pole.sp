@@ -5,7 +5,7 @@ vsupply vin 0 {vdd}
 xdut vin 0 ea pg ibias hold gate_buffer
 
 * load: the pass array with VOUT held at 1.8 V behind the bond wire, and the gate bus
-xpass vin pg vout pass_array
+xpass vin pg vout 0 pass_array
 cbus pg 0 300f
 lbond vout pad 1n
 vout pad 0 1.8

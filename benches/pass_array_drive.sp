@@ -3,7 +3,7 @@ pass_array drive current with pg 1.5 V below vin and vout held at 1.8 V
 
 vsupply supply 0 {vdd}
 rsupply supply vin {rsupply}
-xdut vin pg vout pass_array
+xdut vin pg vout 0 pass_array
 
 * gate buffer output, referred to the pass array's own vin pin
 vgate gate_source vin -1.5

@@ -187,4 +187,5 @@ C {devices/lab_pin.sym} 1420 0 0 0 {name=p43 sig_type=std_logic lab=pg}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} -200 -80 0 0 {name=p2 lab=pg}
 C {devices/iopin.sym} -200 -60 0 0 {name=p3 lab=vout}
+C {devices/iopin.sym} -200 -40 0 0 {name=p44 lab=vss}
 T {ten fingers of 700 um, 7,000 um in all: 45 mA at ss_cold with pg at its lowest, for power-on into 1 uF at 10 mA} 0 -80 0 0 0.2 0.2 {}

@@ -790,13 +790,57 @@ proc draw_pass_array {} {
         }
     }
 
-    # met3 stripes across the rows, vin and vout in turn, via2 onto the straps of their net
+    # the n-well ring's outer sides widened outward into a contacted band
+    # with a metal1 ring on vin, clear of the pg bars and the edge gate buses
+    set side_gap 1.9
+    set end_gap 1.4
+    set low [expr {-$end_gap}]
+    set high [expr {$height + $end_gap}]
+    set west [expr {-$side_gap}]
+    set east [expr {$width + $side_gap}]
+    set out_west [expr {$west - 0.4}]
+    set out_east [expr {$east + 0.4}]
+    set out_low [expr {$low - 0.4}]
+    set out_high [expr {$high + 0.4}]
+    foreach {x1 y1 x2 y2} [list $out_west $out_low $out_east 0.1  $out_west [expr {$height - 0.1}] $out_east $out_high \
+            $out_west $out_low 0.1 $out_high  [expr {$width - 0.1}] $out_low $out_east $out_high] {
+        pass_array_paint mvnsd $x1 $y1 $x2 $y2
+    }
+    foreach {x1 y1 x2 y2} [list $west $low $east $low  $west $high $east $high \
+            $west $low $west $high  $east $low $east $high] {
+        pass_array_paint mvnsc [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        pass_array_paint li [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
+        pass_array_paint mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        pass_array_paint m1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+    }
+    pass_array_paint nwell [expr {$west - 0.9}] [expr {$low - 0.9}] [expr {$east + 0.9}] [expr {$high + 0.9}]
+
+    # the vin straps reach the band on both sides
+    foreach span $straps(vin) {
+        lassign $span y1 y2
+        pass_array_paint m2 [expr {$west - 0.25}] $y1 [expr {$east + 0.25}] $y2
+        foreach x [list $west $east] {
+            pass_array_paint via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
+        }
+    }
+
+    # met3 stripes across the rows, vin and vout in turn, via2 onto the straps
+    # of their net; the vin stripes run on to the band at both ends
     set stripe [expr {round(($width - ($pass_stripes - 1) * $pass_stripe_gap) / $pass_stripes * 100) / 100.0}]
     for {set i 0} {$i < $pass_stripes} {incr i} {
         set net [expr {$i % 2 ? "vout" : "vin"}]
         set x1 [expr {$i * ($stripe + $pass_stripe_gap)}]
         set x2 [expr {$x1 + $stripe}]
-        pass_array_paint m3 $x1 [expr {-$bus}] $x2 [expr {$height + $bus}]
+        if {$net eq "vin"} {
+            pass_array_paint m3 $x1 [expr {$low - 0.25}] $x2 [expr {$high + 0.25}]
+            foreach y [list $low $high] {
+                pass_array_paint m2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+                pass_array_paint via1 [expr {$x1 + 0.1}] [expr {$y - 0.13}] [expr {$x2 - 0.1}] [expr {$y + 0.13}]
+                pass_array_paint via2 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
+            }
+        } else {
+            pass_array_paint m3 $x1 [expr {-$bus}] $x2 [expr {$height + $bus}]
+        }
         foreach span $straps($net) {
             lassign $span y1 y2
             pass_array_paint via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
@@ -807,9 +851,28 @@ proc draw_pass_array {} {
         }
     }
 
+    # p+ ring on vss outside the well, metal1 all round
+    set ring [expr {$side_gap + 0.9 + 1.6}]
+    set ring_end [expr {$end_gap + 0.9 + 1.6}]
+    set west [expr {-$ring}]
+    set east [expr {$width + $ring}]
+    set low [expr {-$ring_end}]
+    set high [expr {$height + $ring_end}]
+    foreach {x1 y1 x2 y2} [list $west $low $east $low  $west $high $east $high \
+            $west $low $west $high  $east $low $east $high] {
+        pass_array_paint mvpsd [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
+        pass_array_paint mvpsc [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        pass_array_paint li [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
+        pass_array_paint mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        pass_array_paint m1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+    }
+
     # ports
     box values ${bar_out}um [expr {$height / 2}]um ${bar_in}um [expr {$height / 2 + 1}]um
     label pg c m1
+    pass_array_paint m1 [expr {$west - 0.25}] [expr {$height / 2}] [expr {$west + 0.25}] [expr {$height / 2 + 1}]
+    box values [expr {$west - 0.25}]um [expr {$height / 2}]um [expr {$west + 0.25}]um [expr {$height / 2 + 1}]um
+    label vss c m1
 }
 
 # one cell a run, named by CELL; a drawing error must not leave the last

@@ -16,7 +16,7 @@ xref VIN VSS vref ibias_ea ibias_buf hold vref bias_gate bias_gate reference  $ 
 xea VIN VSS ss fb ea ibias_ea rc error_amp                          $ ota with rz-cc network
 xpon VIN VSS vref fb ss rc ibias_ea hold power_on                   $ soft start, replica preset, clamp
 xbuf VIN VSS ea pg_drive ibias_buf hold gate_buffer                 $ pmos follower driving the pass gate
-xpass VIN pg VOUT pass_array                                        $ 7,000 um of pass fingers
+xpass VIN pg VOUT VSS pass_array                                    $ 7,000 um of pass fingers
 xdiv VOUT VSS fb TRIM0 TRIM1 TRIM2 TRIM3 trim_divider               $ 16-tap feedback divider
 
 * estimated loads of the routes between cells, which are not drawn; the gate

@@ -3,7 +3,7 @@
 vsupply vin 0 {vdd}
 xea vin 0 vref fb ea ibias_ea rc error_amp
 xbuf vin 0 ea pg ibias_buf hold gate_buffer
-xpass vin pg vout pass_array
+xpass vin pg vout 0 pass_array
 vfb fb vref dc 0
 vea ea 0 dc {ea_level}
 vpg pg 0 dc {pg_level}
