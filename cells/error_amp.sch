@@ -249,11 +249,11 @@ C {devices/lab_pin.sym} 0 370 0 0 {name=p149 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 0 430 0 0 {name=p150 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p151 sig_type=std_logic lab=vss}
 T {Rz, 0.235 MOhm in res_high_po, which keeps its temperature coefficient: 0.27 MOhm left 49 degrees at 10 mA and 100 nF with the extracted ota wiring} -40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=99 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=69 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=p152 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} 200 430 0 0 {name=p153 sig_type=std_logic lab=vin}
 T {Cc, half of 250 pF to VIN: zero near 2.1 kHz; rc on metal 4, shielded by vin on metal 3 and 5} 160 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 400 400 0 0 {name=C2 model=cap_mim_m3_2 W=25 L=25 MF=99 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 400 400 0 0 {name=C2 model=cap_mim_m3_2 W=30 L=30 MF=69 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 0 {name=p154 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 400 430 0 0 {name=p155 sig_type=std_logic lab=rc}
 T {Cc, stacked half, terminals reversed: metal 5 on vin, metal 4 on rc} 360 450 0 0 0.2 0.2 {}

@@ -18,10 +18,12 @@ set sink_l 6
 set rz_w 0.35
 set rz_l 235
 set rz_segments 10
-set cc_w 25
-set cc_l 25
-set cc_units 99
-set cc_columns 9
+set cc_w 30
+set cc_l 30
+set cc_units 69
+set cc_columns 7
+set cc_rows 9
+set cc_beside 3
 
 # unit order in each row, d is a dummy
 set bias_order {d M2 M1 M2 d}
@@ -131,9 +133,12 @@ proc error_amp_row {model w l order x y gate_buses drain_buses rail} {
         error_amp_drop $left $low [dict get $drain_buses $source]
         error_amp_drop $right $low [dict get $drain_buses $drain]
     }
-    # body through the left ring bar
-    set ring [expr {$x0 - $l / 2.0 - 0.815}]
-    error_amp_drop $ring $low [dict get $drain_buses $rail]
+    # body through the left ring bar; nmos units each have a ring of their own
+    set rings [expr {[string match p* $model] ? 1 : $n}]
+    for {set i 0} {$i < $rings} {incr i} {
+        set ring [expr {$x0 + $i * $pitch - $l / 2.0 - 0.815}]
+        error_amp_drop $ring $low [dict get $drain_buses $rail]
+    }
 }
 
 # a multi-finger device with shared diffusion, gate bar over its top pads;
@@ -154,24 +159,71 @@ proc error_amp_fingers {name w l nf x y gate_bus source_bus drain_bus body_bus} 
     error_amp_drop [expr {$first - 0.67}] $low $body_bus
 }
 
-# one block of cc units, both halves, its tiles centred on (x, y)
-proc error_amp_cc {lower upper columns rows x y pitch_x pitch_y end} {
-    global cc_w cc_l
-    error_amp_device $lower cap_mim_m3_1 [expr {$x + 0.13 + $end / 2.0}] $y w $cc_w l $cc_l \
-        nx $columns ny $rows end_spacing $end cap_spacing [expr {$pitch_y - $cc_l - 0.4}] \
-        bconnect 1 tconnect 1
-    error_amp_device $upper cap_mim_m3_2 $x $y w $cc_w l $cc_l \
-        nx $rows ny $columns cap_spacing [expr {$pitch_x - $cc_l - 0.8}] bconnect 1 tconnect 1
-    select cell $upper
-    rotate 90
-    error_amp_center $upper $x [expr {$y - 1.4}]
+# metal3 up to a metal4 trunk
+proc error_amp_via3 {x y} {
+    foreach {layer half} {m3 0.25 m4 0.25 via3 0.16} {
+        error_amp_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
 }
 
-# metal 5 down to metal 3 through a pad on metal 4
-proc error_amp_tap {x y} {
-    foreach {layer half} {m5 1.0 m4 1.0 via4 0.8 via3 0.3 m3 0.5} {
-        error_amp_paint $layer [expr {$x - $half}] [expr {$y - $half}] \
-            [expr {$x + $half}] [expr {$y + $half}]
+# the trunk of a net: in the middle of the overlap of its buses' spans, or
+# where they do not overlap, at the span end that needs the least bus
+proc error_amp_trunk_x {spans} {
+    set lows {}
+    set highs {}
+    foreach span $spans {
+        lappend lows [lindex $span 0]
+        lappend highs [lindex $span 1]
+    }
+    set lo [tcl::mathfunc::max {*}$lows]
+    set hi [tcl::mathfunc::min {*}$highs]
+    if {$lo < $hi} {
+        return [expr {($lo + $hi) / 2.0}]
+    }
+    set best {}
+    foreach t [concat $lows $highs] {
+        set cost 0
+        foreach span $spans {
+            lassign $span low high
+            set cost [expr {$cost + max($high, $t) - min($low, $t)}]
+        }
+        if {$best eq "" || $cost < [lindex $best 0] - 1e-6} {
+            set best [list $cost $t]
+        }
+    }
+    return [lindex $best 1]
+}
+
+# cc as one stacked tile: metal 3 and metal 5 on vin, metal 4 on rc. The
+# upper plates sit 0.56 um right of the lower ones, so that each lower plate's
+# via3 strip along its left edge lies in the gap between upper plates
+# (cap2m.8); units given as column and row on a pitch of the plate plus 0.84
+proc error_amp_cc_tile {units x0 y0} {
+    global cc_w cc_l
+    set pitch_x [expr {$cc_w + 0.84}]
+    set pitch_y [expr {$cc_l + 0.84}]
+    foreach unit $units {
+        lassign $unit i j
+        set x [expr {$x0 + $i * $pitch_x}]
+        set y [expr {$y0 + $j * $pitch_y}]
+        error_amp_paint m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $pitch_x - 0.14}] [expr {$y + $pitch_y - 0.14}]
+        # an inner corner of the plate is filled, so that the plates' spacing
+        # is not judged across it (capm.2b)
+        if {[lsearch $units [list [expr {$i - 1}] $j]] < 0 && [lsearch $units [list [expr {$i - 1}] [expr {$j - 1}]]] >= 0} {
+            error_amp_paint m3 [expr {$x - 1.14}] [expr {$y - 0.14}] $x [expr {$y + 1.0}]
+        }
+        error_amp_paint m4 $x [expr {$y - 0.14}] [expr {$x + $pitch_x}] [expr {$y + $pitch_y - 0.14}]
+        error_amp_paint m5 $x [expr {$y - 0.14}] [expr {$x + $pitch_x}] [expr {$y + $pitch_y - 0.14}]
+    }
+    foreach unit $units {
+        lassign $unit i j
+        set x [expr {$x0 + $i * $pitch_x}]
+        set y [expr {$y0 + $j * $pitch_y}]
+        error_amp_paint mimcap $x $y [expr {$x + $cc_w}] [expr {$y + $cc_l}]
+        error_amp_paint mimcc [expr {$x + 0.14}] [expr {$y + 0.14}] [expr {$x + 0.46}] [expr {$y + $cc_l - 0.14}]
+        set x [expr {$x + 0.56}]
+        error_amp_paint mimcap2 $x $y [expr {$x + $cc_w}] [expr {$y + $cc_l}]
+        error_amp_paint mim2cc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 1.38}] [expr {$y + $cc_l - 0.2}]
     }
 }
 
@@ -184,7 +236,7 @@ proc error_amp_label {name layer x y} {
 proc draw_error_amp {} {
     global bias_w bias_l input_w input_l source_w source_l cascode_w cascode_l
     global cascode_diode_nf cascode_nf load_w load_l sink_w sink_l
-    global rz_w rz_l rz_segments cc_w cc_l cc_units cc_columns
+    global rz_w rz_l rz_segments cc_w cc_l cc_units cc_columns cc_rows cc_beside
     global bias_order input_order source_order load_order sink_order
     global error_amp_bus_x
 
@@ -195,7 +247,7 @@ proc draw_error_amp {} {
     set row3 -36.0
     set top {ibias ss fb pa}
     set upper {vin ibias tail da db pa pc dc}
-    # ea keeps an empty track to its neighbours and a short run to rz
+    # ea keeps an empty track to its neighbours
     set lower {ea - pa dc pc da db}
     set bottom {vss da dc db - ea}
     foreach {channel nets start} [list top $top 9.0 upper $upper -8.0 lower $lower -26.5 bottom $bottom -42.0] {
@@ -206,30 +258,34 @@ proc draw_error_amp {} {
         }
     }
 
-    # row 1: bias mirror, input pair, source mirror, all on one vin well
+    # row 1: source mirror, input pair and bias mirror on one vin well; the
+    # input pair stands over the boundary of the two nmos mirrors of row 3
     set x 0.0
-    foreach {order w l} [list $bias_order $bias_w $bias_l $input_order $input_w $input_l \
-            $source_order $source_w $source_l] {
+    foreach {order w l} [list $source_order $source_w $source_l $input_order $input_w $input_l \
+            $bias_order $bias_w $bias_l] {
         set width [expr {[llength $order] * [error_amp_pitch pfet $l]}]
         error_amp_row pfet $w $l $order [expr {$x + $width / 2.0}] $row1 \
             [dict get $buses top] [dict get $buses upper] vin
         # taps 0.3 um apart, so that the wells and thick-oxide areas merge
         set x [expr {$x + $width + 0.59}]
     }
-    set right $x
 
-    # row 2: cascode diode on the pa well, output cascode on the pc well
+    # row 2, under the source mirror: cascode diode on the pa well, output
+    # cascode on the pc well beside it, the wells 2.5 um apart
     set pitch [expr {$cascode_l + 0.29}]
     set half [expr {$cascode_diode_nf * $pitch / 2.0 + 0.815}]
-    error_amp_fingers M10 $cascode_w $cascode_l $cascode_diode_nf [expr {2.0 + $half}] $row2 \
+    set x [expr {1.0 + $half}]
+    error_amp_fingers M10 $cascode_w $cascode_l $cascode_diode_nf $x $row2 \
         [dict get $buses upper dc] [dict get $buses lower pa] [dict get $buses lower dc] \
         [dict get $buses lower pa]
+    set x [expr {$x + $half + 3.5}]
     set half [expr {$cascode_nf * $pitch / 2.0 + 0.815}]
-    error_amp_fingers M12 $cascode_w $cascode_l $cascode_nf [expr {$right - $half}] $row2 \
+    error_amp_fingers M12 $cascode_w $cascode_l $cascode_nf [expr {$x + $half}] $row2 \
         [dict get $buses upper dc] [dict get $buses lower pc] [dict get $buses lower ea] \
         [dict get $buses lower pc]
 
-    # row 3: nmos mirrors, each diode interdigitated with its copy
+    # row 3: nmos mirrors, each diode interdigitated with its copy, the da
+    # mirror under the input pair's left half and the db mirror under its right
     set x 0.0
     foreach {order w l} [list $load_order $load_w $load_l $sink_order $sink_w $sink_l] {
         set width [expr {[llength $order] * [error_amp_pitch nfet $l]}]
@@ -237,37 +293,15 @@ proc draw_error_amp {} {
             [dict get $buses lower] [dict get $buses bottom] vss
         set x [expr {$x + $width + 1.0}]
     }
-    set right [expr {max($right, $x)}]
+    set right $x
 
-    # trunks on metal2 right of the rows join a net's buses across channels
-    set trunk_x [expr {$right + 1.0}]
-    set trunks {ibias pa pc dc da db - ea}
-    foreach net $trunks {
-        if {$net eq "-"} {
-            set trunk_x [expr {$trunk_x + 1.0}]
-            continue
-        }
-        set ys {}
-        foreach channel {top upper lower bottom} {
-            if {[dict exists $buses $channel $net]} {
-                set y [dict get $buses $channel $net]
-                lappend ys $y
-                error_amp_via $trunk_x $y m2 m3
-                lappend error_amp_bus_x($y) $trunk_x
-            }
-        }
-        error_amp_vline m2 $trunk_x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-        dict set trunk $net $trunk_x
-        set trunk_x [expr {$trunk_x + 1.0}]
-    }
-
-    # rz: a snake of equal segments beside the trunks, both ends at the bottom
-    # on the level of the ea bus, ea at the end nearest the trunks; magic takes
-    # w off the extracted length at every bend and adds 0.16 um
+    # rz: a snake of equal segments right of row 3, both ends at the bottom on
+    # the level of the ea bus; magic takes w off the extracted length at every
+    # bend and adds 0.16 um
     set ea_y [dict get $buses bottom ea]
     set segment [expr {($rz_l - 0.16 + ($rz_segments - 1) * $rz_w) / $rz_segments}]
     set rz_pitch [expr {$rz_w + 0.48}]
-    set rz_x [expr {$trunk_x + 1.5 + ($rz_segments - 1) * $rz_pitch / 2.0}]
+    set rz_x [expr {$right + 4.0 + ($rz_segments - 1) * $rz_pitch / 2.0}]
     set rz_y [expr {$ea_y + $segment / 2.0 - 0.6}]
     error_amp_device R1 res_high_po_0p35 $rz_x $rz_y w $rz_w l $segment nx $rz_segments snake 1 guard 1
     set ends [list [expr {$rz_x - ($rz_segments - 1) * $rz_pitch / 2.0}] \
@@ -280,87 +314,92 @@ proc draw_error_amp {} {
     set rc_x [lindex $ends 1]
     error_amp_via $rc_x $ea_y m1 m4
 
-    # cc: both halves as arrays on one pitch, square units assumed. Each unit
-    # has its end contact on its right, so the upper half is turned a quarter
-    # and the two end contacts never meet. The lower half's end contact (vin on
-    # metal 4) stands 1.6 um off to keep 1.34 um from the upper cap (cap2m.11).
-    # The generator's unit is w + 0.66 (lower) or w + 1.49 (upper) plus twice
-    # its end spacing long and l + 0.4 or l + 0.8 wide, with the cap 0.13 plus
-    # half the end spacing off its middle
-    set lower_end 1.6
-    set pitch_x [expr {$cc_w + 0.66 + 2 * $lower_end}]
-    set pitch_y [expr {$cc_l + 1.49 + 2 * 2.0}]
+    # rz's guard ring to vss through metal1 on its left bar
+    set ring_x [expr {$rz_x - ($rz_segments - 1) * $rz_pitch / 2.0 - 0.74}]
+    set vss_y [dict get $buses bottom vss]
+    set ring_low [expr {$rz_y - $segment / 2.0 + 0.2}]
+    error_amp_paint mcon [expr {$ring_x - 0.085}] $ring_low [expr {$ring_x + 0.085}] [expr {$vss_y + 2.0}]
+    error_amp_paint m1 [expr {$ring_x - 0.115}] [expr {$ring_low - 0.06}] [expr {$ring_x + 0.115}] [expr {$vss_y + 2.06}]
+    error_amp_via $ring_x $vss_y m1 m3
+    lappend error_amp_bus_x($vss_y) $ring_x
 
-    # full rows under the amplifier, the rest in two short rows right of it up
-    # to the top bus, bottom row first; the lower one leaves its first column
-    # to rz and the rc drop. The vin strip on metal 5 left of the full rows
-    # lines up with the amplifier's left edge
-    set short_rows {4 5}
-    set short_units [tcl::mathop::+ {*}$short_rows]
-    set rows [expr {($cc_units - $short_units) / $cc_columns}]
-    if {$rows * $cc_columns + $short_units != $cc_units} {
-        error "cc: $cc_units units do not fill $cc_columns columns"
-    }
-    set array_top [expr {[dict get $buses top ibias] + 0.25 - [llength $short_rows] * $pitch_y}]
-    set first_x [expr {$cc_w / 2.0 + 5.5}]
-    set first_y [expr {$array_top - $pitch_y / 2.0 - ($rows - 1) * $pitch_y}]
-    set last_x [expr {$first_x + ($cc_columns - 1) * $pitch_x}]
-    error_amp_cc C1 C2 $cc_columns $rows [expr {($first_x + $last_x) / 2.0}] \
-        [expr {$array_top - $rows * $pitch_y / 2.0}] $pitch_x $pitch_y $lower_end
-
-    # the generator joins a column only inside one array, so the short rows
-    # get its column strips here: rc at the middle, vin at the end contact.
-    # Their lower plates join along the top on metal 3, their upper plates
-    # reach it through a tap left of the row
-    set y [expr {$array_top + $pitch_y / 2.0}]
-    foreach units $short_rows {lower upper} {C3 C4 C5 C6} {
-        set column [expr {$cc_columns - $units}]
-        set x [expr {$first_x + ($column + ($units - 1) / 2.0) * $pitch_x}]
-        error_amp_cc $lower $upper $units 1 $x $y $pitch_x $pitch_y $lower_end
-        for {set i $column} {$i < $cc_columns} {incr i} {
-            foreach offset [list 0 [expr {$cc_w / 2.0 + 0.2 + $lower_end}]] {
-                set x [expr {$first_x + $i * $pitch_x + $offset}]
-                error_amp_paint m4 [expr {$x - 0.26}] [expr {$y - $pitch_y / 2.0}] \
-                    [expr {$x + 0.26}] [expr {$y + $pitch_y / 2.0}]
+    # trunks on metal 4 join a net's buses across channels, each in the middle
+    # of its drops and at least 1.5 um from the last
+    set taken {}
+    foreach net {ibias pa pc dc da db ea} {
+        set spans {}
+        set ys {}
+        foreach channel {top upper lower bottom} {
+            if {![dict exists $buses $channel $net]} continue
+            set y [dict get $buses $channel $net]
+            if {![info exists error_amp_bus_x($y)]} continue
+            lappend ys $y
+            lappend spans [list [tcl::mathfunc::min {*}$error_amp_bus_x($y)] \
+                [tcl::mathfunc::max {*}$error_amp_bus_x($y)]]
+        }
+        if {[llength $ys] < 2} continue
+        set t [error_amp_trunk_x $spans]
+        foreach other [lsort -real $taken] {
+            if {abs($t - $other) < 1.5} {
+                set t [expr {$other + 1.5}]
             }
         }
-        set edge [expr {$first_x + ($column - 0.5) * $pitch_x}]
-        error_amp_paint m3 $edge [expr {$y + $cc_l / 2.0 - 0.5}] \
-            [expr {$last_x + $cc_w / 2.0}] [expr {$y + $cc_l / 2.0 + 1.0}]
-        set tap_x [expr {$edge - 1.5}]
-        error_amp_tap $tap_x $y
-        error_amp_hline m5 $y $tap_x [expr {$edge + 1.0}] 0.8
-        error_amp_hline m3 $y $tap_x [expr {$edge + 2.5}] 0.5
-        set y [expr {$y + $pitch_y}]
+        lappend taken $t
+        foreach y $ys {
+            error_amp_via3 $t $y
+            lappend error_amp_bus_x($y) $t
+        }
+        error_amp_vline m4 $t [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     }
 
-    # the amplifier's vin bus ends on the upper tap
-    set y [expr {$y - $pitch_y}]
-    error_amp_vline m3 $tap_x [dict get $buses upper vin] $y 0.25
-    lappend error_amp_bus_x([dict get $buses upper vin]) $tap_x
-
-    # the full rows: lower plates (vin) join along the top on metal 3, upper
-    # plates (vin) on metal 5 at the left, with a tap between the two
-    set high [expr {$first_y + ($rows - 1) * $pitch_y + $cc_l / 2.0}]
-    error_amp_paint m3 [expr {$first_x - $cc_w / 2.0 - 6.0}] [expr {$high - 0.5}] \
-        [expr {$last_x + $cc_w / 2.0}] [expr {$high + 1.0}]
-    set vx [expr {$first_x - $cc_w / 2.0 - 5.0}]
-    set vy [expr {$high + 0.25}]
-    error_amp_paint m5 [expr {$vx - 1.0}] [expr {$first_y - 1.0}] [expr {$vx + 1.0}] [expr {$vy + 1.0}]
-    for {set j 0} {$j < $rows} {incr j} {
-        set y [expr {$first_y + $j * $pitch_y}]
-        error_amp_paint m5 $vx [expr {$y - 1.0}] [expr {$first_x - $cc_w / 2.0 + 2.0}] [expr {$y + 1.0}]
-    }
-    error_amp_tap $vx $vy
-
-    # rc drops from rz straight onto the middle plate (metal 4) of the unit below
-    error_amp_vline m4 $rc_x $ea_y [expr {$array_top - 3.0}] 0.3
-
-    # buses span their drops
+    # buses span their drops, the vin bus on to a strap down the left side
+    set vin_y [dict get $buses upper vin]
+    set left [expr {-2.5}]
+    lappend error_amp_bus_x($vin_y) $left
     foreach y [array names error_amp_bus_x] {
         error_amp_hline m3 $y [tcl::mathfunc::min {*}$error_amp_bus_x($y)] \
             [tcl::mathfunc::max {*}$error_amp_bus_x($y)]
     }
+
+    # cc below and beside the amplifier: full rows under it, and cc_beside
+    # columns in two rows at its right
+    set pitch [expr {$cc_w + 0.84}]
+    set amp_low [expr {$ea_y - 1.6}]
+    set units {}
+    for {set j 0} {$j < $cc_rows} {incr j} {
+        for {set i 0} {$i < $cc_columns} {incr i} {
+            lappend units [list $i $j]
+        }
+    }
+    for {set j $cc_rows} {$j < $cc_rows + 2} {incr j} {
+        for {set i [expr {$cc_columns - $cc_beside}]} {$i < $cc_columns} {incr i} {
+            lappend units [list $i $j]
+        }
+    }
+    if {[llength $units] != $cc_units} {
+        error "cc: [llength $units] units drawn, $cc_units in the schematic"
+    }
+    set x0 [expr {$left - 0.8}]
+    set y0 [expr {$amp_low - 1.5 - $cc_rows * $pitch + 0.14}]
+    set side [expr {$x0 + ($cc_columns - $cc_beside) * $pitch - 0.14}]
+    if {$rz_x + 6.0 > $side} {
+        error "cc: the amplifier reaches [expr {$rz_x + 6.0}] um, the units beside it start at $side um"
+    }
+    error_amp_cc_tile $units $x0 $y0
+    set tile_top [expr {$y0 + $cc_rows * $pitch - 0.14}]
+
+    # vin: strap down the left side onto the metal 3 plate, and a stack up to
+    # metal 5 well clear of the rc plate
+    error_amp_vline m3 $left $vin_y $tile_top 0.25
+    set stack_y [expr {$tile_top + 4.0}]
+    error_amp_paint m3 [expr {$left - 0.5}] [expr {$stack_y - 0.5}] [expr {$left + 0.5}] [expr {$stack_y + 0.5}]
+    error_amp_paint m4 [expr {$left - 0.6}] [expr {$stack_y - 0.6}] [expr {$left + 0.6}] [expr {$stack_y + 0.6}]
+    error_amp_paint m5 [expr {$left - 0.8}] $tile_top [expr {$left + 0.8}] [expr {$stack_y + 0.8}]
+    error_amp_paint via3 [expr {$left - 0.16}] [expr {$stack_y - 0.16}] [expr {$left + 0.16}] [expr {$stack_y + 0.16}]
+    error_amp_paint via4 [expr {$left - 0.59}] [expr {$stack_y - 0.59}] [expr {$left + 0.59}] [expr {$stack_y + 0.59}]
+
+    # rc drops from rz straight onto the metal 4 plate
+    error_amp_vline m4 $rc_x $ea_y $tile_top 0.3
 
     # ports on the buses, at their left ends
     foreach {name channel} {ss top fb top vin upper ibias top vss bottom ea bottom} {
@@ -368,6 +407,14 @@ proc draw_error_amp {} {
         error_amp_label $name m3 [expr {[tcl::mathfunc::min {*}$error_amp_bus_x($y)] - 0.17}] $y
     }
     error_amp_label rc m4 $rc_x [expr {$ea_y - 1.0}]
+
+    # the cascodes' wells are named for probing and for the tap test
+    foreach name {pa pc} {
+        set y [dict get $buses lower $name]
+        set x [tcl::mathfunc::min {*}$error_amp_bus_x($y)]
+        box values ${x}um ${y}um ${x}um ${y}um
+        label $name FreeSans 0.3um 0 0 0 c m3
+    }
 }
 
 # gate buffer: follower, its pull-up mirror and the hold switches
