@@ -50,7 +50,7 @@ flow:
 sim: netlist layout
 	signoff sim signoff/bitreg.toml step --corner tt
 
-unit: model
+unit: model layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout model
