@@ -10,9 +10,11 @@ from conftest import ROOT
 TAP = (65, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
-NWELL = (64, 20)
 CONDUCTORS = [(65, 44), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
               (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)]
+# a via3 or via4 cut on a MIM's cap layer is its top plate's contact, not a
+# joint of metal 3 and 4 or of metal 4 and 5
+PLATE_CUTS = {(70, 44): (89, 44), (71, 44): (97, 44)}
 LABELS = {(67, 20): (67, 5), (68, 20): (68, 5), (69, 20): (69, 5), (70, 20): (70, 5),
           (71, 20): (71, 5), (72, 20): (72, 5)}
 
@@ -45,6 +47,11 @@ def tap_nets(path):
     for pair in CONDUCTORS:
         if index(pair) is not None:
             layers[pair] = extractor.make_polygon_layer(index(pair), f"{pair[0]}_{pair[1]}")
+            plate = PLATE_CUTS.get(pair)
+            if plate and index(plate) is not None:
+                cap = extractor.make_polygon_layer(index(plate), f"{plate[0]}_{plate[1]}")
+                layers[pair] = layers[pair] - cap
+                extractor.register(layers[pair], f"{pair[0]}_{pair[1]}_off_plate")
     for pair in layers:
         extractor.connect(layers[pair])
     for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
