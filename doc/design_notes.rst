@@ -448,3 +448,119 @@ DC sweeps left the working state
    source of a res_xhigh_po, an error that voids the run. The load and trim
    curves use one checked operating point a point, and the line curve a
    transient staircase.
+
+Tap rings, OTA wiring and the Cc tile
+-------------------------------------
+
+The pass array has a p+ ring on its own vss port outside its n-well, with
+metal 1 all round. The devices' n-well ring is widened outward on all four
+sides into a contacted band under a metal 1 ring, which the vin straps and
+stripes reach on every side, so the outer sides no longer reach VIN through
+the li1 of the ring alone. In the schematic the vss pin is tied to nothing
+but the substrate, which xschem accepts without a warning and which LVS
+matches against the extracted substrate net.
+
+In the error amplifier every NMOS unit has a drop from its ring to the vss
+bus, and Rz's ring has one through metal 1 on its left bar. Row 1 now holds
+the source mirror, the input pair and the bias mirror from left to right, the
+cascodes stand under the source mirror, and row 3 puts the da mirror under
+the input pair's left half and the db mirror under its right. A net that
+has drops in more than one channel is joined by a metal 4 trunk placed in the
+overlap of its buses' spans, so no bus runs to the end of the block. The pa
+and pc wells are named on their buses for probing and for the tap test.
+
+Cc is one stacked tile of 69 units of 30 by 30 um plates at the 0.84 um
+spacing rule, 63 in a block under the amplifier and 6 beside it. Metal 3 and
+metal 5 are continuous plates on vin and metal 4 one plate on rc. Each lower
+plate has its via3 strip along its left edge, and the upper plates stand
+0.56 um to the right, so that the strip falls in the gap between two upper
+plates (cap2m.8). Rz's rc end drops straight onto the metal 4 plate.
+
+The figures below are from ``signoff extract`` and ``signoff run`` of the
+three configurations, before (the tree as it stood before these changes) and
+after. Wiring capacitance is the sum of Magic's extracted capacitances on the
+node, from ``build/extracted/error_amp.spice``.
+
+=======================================  ============  ============
+Figure                                   before        after
+=======================================  ============  ============
+da wiring (fF)                           74.1          41.6
+db wiring (fF)                           63.6          44.2
+dc wiring (fF)                           77.7          45.2
+pa wiring (fF)                           93.3          74.1
+pc wiring (fF)                           36.7          27.6
+ea wiring (fF)                           19.8          19.3
+error_amp.wiring_fF                      12,720        11,299
+of it rc to vin in the Cc plates (fF)    10,894        10,001
+error_amp area (um2)                     96,690        73,283
+pass_array area (um2)                    6,737         8,053
+Cc, 2.0 fF/um2 plates (pF)               247.5         248.4
+Cc with the kit's perimeter term (pF)    251.3         251.6
+Cc density, plates only (fF/um2)         2.84          3.78
+Cc density with perimeter (fF/um2)       2.88          3.83
+=======================================  ============  ============
+
+Every tap region of the three cells is checked by ``tests/test_layout_taps.py``
+(``make unit``), which walks from each p+ and n+ tap through contacts and
+metal, never through a well or a MIM plate's own contact, to a label of its
+rail. On the tree before these changes it finds the 12 NMOS rings and Rz's
+ring of the error amplifier with no metal path to vss, and no substrate tap
+in the pass array.
+
+The density before is per unit pitch (28.9 by 30.5 um). After, it is over
+the tile's footprint of 65,675 um2, edges included. Most of what remains on
+pa is the cascode diode's own well (29 fF to vss) and its gate over that well
+(24 fF to dc), which the routing does not set.
+
+The regulator was run with the three cells extracted (``signoff sim
+signoff/bitreg.toml loop --corner ff_hot`` and ``step --corner tt``), on the
+tree before these changes and after. The other leaves are schematics in both.
+
+======================================================  ========  ========
+Run                                                     before    after
+======================================================  ========  ========
+loop, ff_hot, 10 mA, 100 nF, ESR 0 (deg)                57.6      59.4
+loop, ff_hot, 10 mA, 100 nF, ESR 0.3 Ohm (deg)          80.1      82.1
+loop, ff_hot, least of the 12 rows (deg)                57.07     57.04
+loop, ff_hot, 0 mA, 1 uF (deg)                          21.6      21.6
+step, tt, undershoot, ESR 0 (mV)                        24.286    24.281
+======================================================  ========  ========
+
+The least margin is at 0.1 mA and 1 uF, where the crossover (4.9 kHz) is far
+below the mirror poles, so the wiring does not move it.
+
+Cc density short of 3.8 fF/um2 with plates alone
+   At the 0.84 um spacing rule a square plate of side a covers
+   (a / (a + 0.84))^2 of its pitch, so 25 um units reach 3.74 fF/um2 and the
+   kit's largest 30 um units 3.78 fF/um2 from the plates' 2.0 fF/um2 alone.
+   With the kit's perimeter term the 30 um tile reaches 3.83 fF/um2, and
+   25 um units would give 3.80 before the tile's edges. The 30 um unit was
+   chosen. 69 units keep the total within 0.1% of the 99 units of 25 um with
+   the perimeter term (0.4% more on plates alone), and the schematic's C1 and
+   C2 now read 30 by 30 um with MF=69.
+
+Via4 drawn at the cut size
+   The vin stack from the metal 3 plate to metal 5 first had a 0.8 um via4,
+   which is the cut, not Magic's contact. Magic wrote no cut, so metal 5 was
+   a net of its own and LVS found one cap_mim_m3_2 top plate off vin. The
+   contact is now drawn at 1.18 um.
+
+Narrow metal 5 at the vin stack
+   The metal 5 tab from the stack to the plate overhung the plate's edge by
+   0.7 um (m5.1). The tile's left edge now lines up with the tab.
+
+Plate spacing judged across an inner corner
+   Where the units beside the amplifier meet the block below, the metal 3
+   plates of two units touched only at a corner. KLayout's capm.2b then
+   judged the 1.2 um spacing of bottom plates across the gap outside metal 3.
+   The inner corner is filled with metal 3.
+
+Ring contacts at the corners of the pass array
+   The contact lines of both new rings ended flush with their 0.17 um li1 at
+   the corners, which left no li1 overlap of licon in either direction
+   (li.5). The li1 over the contact lines is now 0.33 um wide.
+
+Cascode wells with no label
+   The first run of the tap test found the wells of M10 and M12 on no named
+   net, although they are tied by metal to pa and pc. Those two nets are now
+   labelled, without ports, on their buses.
