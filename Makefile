@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlist layout extracted model rtl flow sim unit signoff test clean mismatch-groups crossings layout-images schematic-column datasheet-plots model-records model-column trim-settle
+.PHONY: all netlist layout extracted mim-unit model rtl flow sim unit signoff test clean mismatch-groups crossings layout-images schematic-column datasheet-plots model-records model-column trim-settle
 all: netlist layout extracted model
 
 netlist: $(NETLISTS)
@@ -53,6 +53,14 @@ build/pex/magic/%.spice: build/layout/%.gds layout/extract.tcl
 build/pex/%.spice: build/pex/magic/%.spice build/netlist/%.spice layout/extracted_netlist.py Makefile
 	$(PYTHON) layout/extracted_netlist.py $* $< build/netlist/$*.spice $@ \
 		$(MERGED_$*:%=--merge %) $(PLATE_OVERLAP:%=--plate-overlap %)
+
+# one stacked Cc unit, Magic's extraction beside the kit's MIM model at tt
+mim-unit:
+	@mkdir -p build/mim_unit
+	magic -dnull -noconsole -rcfile $(MAGICRC) studies/mim_unit/unit.tcl < /dev/null > build/mim_unit/magic.log 2>&1 || (cat build/mim_unit/magic.log; false)
+	@grep -E '^[XC]' build/mim_unit/unit.spice
+	sed 's|PDK_ROOT|$(PDK_ROOT)|' studies/mim_unit/unit.sp > build/mim_unit/unit.sp
+	ngspice -b build/mim_unit/unit.sp | grep -E '_ff = '
 
 # xschem exits 0 on some schematic warnings, so its log is checked too
 build/netlist/%.spice: cells/%.sch
