@@ -27,9 +27,11 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.xcore.ea) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
-* a 2 us largest step let power-on land res_xhigh_po in a false state of
-* several volts at ff_hot, so the step is held to 100 ns
-tran 100n 1900u 0 100n
+* gear at a 1 us largest step gives the figures of 100 ns trapezoidal
+* steps; trapezoidal steps of 1 us ring at light load, and 2 us let
+* power-on land res_xhigh_po in a false state of several volts at ff_hot
+option method=gear
+tran 100n 1900u 0 1u
 
 * each plateau is read over its last 20 us, and its drift against 20 us
 * taken 40 us earlier

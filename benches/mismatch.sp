@@ -23,9 +23,11 @@ bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 .control
 set num_threads=1
 save v(vout) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
-* a 2 us largest step let power-on land res_xhigh_po in a false state of
-* several volts at ff_hot, so the step is held to 100 ns
-tran 100n 400u 0 100n
+* gear at a 1 us largest step gives the figures of 100 ns trapezoidal
+* steps; trapezoidal steps of 1 us ring at light load, and 2 us let
+* power-on land res_xhigh_po in a false state of several volts at ff_hot
+option method=gear
+tran 100n 400u 0 1u
 meas tran vout_mid avg v(vout) from=340u to=350u
 meas tran vout_end avg v(vout) from=390u to=400u
 meas tran vref_end avg v(xdut.xcore.vref) from=390u to=400u

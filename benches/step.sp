@@ -23,17 +23,19 @@ cout cap 0 {cout}
 vset setting 0 pwl(0 0.1m 400u 0.1m 400.1u 10m)
 bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
-* breakpoints every 25 ns for the first 30 us after the edge, four times
-* finer than the 100 ns largest step over the slow tail
+* breakpoints every 25 ns for the first 30 us after the edge, forty times
+* finer than the 1 us largest step over the slow tail
 vmark mark 0 pulse(0 1 400u 10n 10n 15n 50n 600)
 rmark mark 0 1meg
 
 .control
 set num_threads=1
 save v(vout) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
-* a 2 us largest step let power-on land res_xhigh_po in a false state of
-* several volts at ff_hot, so the step is held to 100 ns
-tran 20n 900u 0 100n
+* gear at a 1 us largest step gives the figures of 100 ns trapezoidal
+* steps; trapezoidal steps of 1 us ring at light load, and 2 us let
+* power-on land res_xhigh_po in a false state of several volts at ff_hot
+option method=gear
+tran 20n 900u 0 1u
 meas tran vout_early avg v(vout) from=360u to=380u
 meas tran vout_settled avg v(vout) from=390u to=400u
 meas tran vref_settled avg v(xdut.xcore.vref) from=390u to=400u

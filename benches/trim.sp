@@ -31,9 +31,11 @@ Rtrim3 drive3 TRIM3 1k
 .control
 set num_threads=1
 save v(VOUT) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
-* a 2 us largest step let power-on land res_xhigh_po in a false state of
-* several volts at ff_hot, so the step is held to 100 ns
-tran 100n 4900u 0 100n
+* gear at a 1 us largest step gives the figures of 100 ns trapezoidal
+* steps; trapezoidal steps of 1 us ring at light load, and 2 us let
+* power-on land res_xhigh_po in a false state of several volts at ff_hot
+option method=gear
+tran 100n 4900u 0 1u
 meas tran vref_first avg v(xdut.xcore.vref) from=350u to=400u
 meas tran clamp_first avg v(xdut.xcore.xpon.clamp_on) from=350u to=400u
 echo code vout vout_settled run_end > trim_codes.txt
