@@ -448,3 +448,187 @@ DC sweeps left the working state
    source of a res_xhigh_po, an error that voids the run. The load and trim
    curves use one checked operating point a point, and the line curve a
    transient staircase.
+
+Own extraction and CI time
+--------------------------
+
+The drawn cells are simulated from netlists that ``make extracted`` writes
+into ``build/pex/``. ``layout/extract.tcl`` reads the cell's GDS into Magic,
+flattens it and extracts capacitance only. ``layout/extracted_netlist.py``
+then writes the netlist with the schematic's ports and port order, joins the
+wiring capacitors of each net pair, writes Magic's untied substrate as node 0
+and merges parallel devices of the models that the Makefile lists for the
+cell. Devices are merged only where they share all four nets, length and
+width per finger, with w, nf, ad, as, pd and ps summed (drain and source
+areas exchanged for a device turned round). Only the pass array's fingers
+are listed, because every unit of the error amplifier's pairs and mirrors
+and of the follower keeps its own mismatch draw. The pass array becomes one
+device of w = 7000, l = 0.5 and nf = 350. signoff takes the netlists through
+the ``extracted`` key of each ``[[cell]]`` and checks them in its pex check.
+Failures met on the way:
+
+Ports missing from Magic's netlist
+   A GDS read back into Magic carries its port names as plain labels, so the
+   flat netlist has a ``.subckt`` line without ports. The script takes the
+   ports and their order from the cell's schematic netlist, and fails when a
+   port has no net of that name.
+
+Raw extractions deleted by make
+   make removed Magic's raw netlists as intermediate files, so each build
+   extracted the cells again. They are now marked secondary.
+
+Plate overlap removal refused
+   With the metal overlap inside the MIM footprints taken off (next
+   subsection), the error amplifier's netlist holds 3,293 fF of wiring
+   against the 12,720 fF that Magic finds. signoff's pex check refuses a
+   netlist under half of Magic's capacitance, and with the cell refused it
+   gives no value for any row that simulates it. The overlap is therefore
+   kept in the simulated netlist, as in signoff's own extraction, and the
+   script's removal (``--plate-overlap``) is exercised by its tests only. The
+   open item stands in ``signoff/pending`` as ``cc_plate_overlap``.
+
+Limits of the drawn cells out of date
+   The lock check failed in the three configurations of the drawn cells,
+   because their limits files still carried the source card's ``xhigh``
+   factors. They were copied again from the lock.
+
+No pytest for python3
+   The python3 first on PATH here had no pytest, and the distribution's own
+   python3 refuses pip (PEP 668). ``.ci/run`` now makes a virtual environment
+   in ``build/venv`` after ``make clean``, installs ``requirements.txt`` into
+   it, puts its bin folder first on PATH, so that the post scripts and
+   command benches that signoff starts as ``python3`` get its packages, and
+   passes its interpreter to make as ``PYTHON``. The set-up steps alone, then
+   ``make unit``, passed in a clean clone with an empty HOME and
+   ``/usr/bin`` first on PATH (184 tests). A command bench that imports
+   matplotlib passed under ``signoff sim`` with the virtual environment first
+   on PATH and failed with the distribution's python3 first.
+
+Trapezoidal ringing at a 1 us step
+   With the largest step of the load deck raised from 100 ns to 1 us, the
+   no-load plateau read 1.79347 V against 1.79667 V at tt. It is the
+   trapezoidal ringing at light load. Gear at 1 us gives 1.79667 V, and every
+   other figure of the deck within 0.01%.
+
+Stacked MIM unit against the kit's model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mim-unit`` draws one Cc unit with the error amplifier's own
+procedure (a 25 by 25 um cap_mim_m3_1 under a quarter-turned cap_mim_m3_2,
+at the full rows' pitch), extracts it as ``make extracted`` does, and
+simulates the kit's two MIM models at tt in ngspice (AC at 1 MHz). In Cc the
+middle plate (metal 4) is rc and both outer plates are vin.
+
+=========================================================  ==========
+Part of one unit                                           fF
+=========================================================  ==========
+cap_mim_m3_1, kit model at tt                              1,266.5
+cap_mim_m3_2, kit model at tt                              1,266.5
+Magic, metal 4 to metal 3                                  58.67
+Magic, metal 4 to metal 5                                  47.73
+of which plate overlap inside the footprints               95.23
+Magic, metal 3 to metal 5                                  0.45
+=========================================================  ==========
+
+Magic adds 106.4 fF between rc and vin to the 2,533 fF of the models (4.2%),
+95.2 fF of it (3.76%) from the plate overlap inside the footprints (625 um2
+at the tech file's 84.03 and 68.33 aF/um2). The MIM top plate lies between
+the bottom plate and the metal above it and is joined to that metal, so
+inside the footprint no field runs between the two metals besides the MIM's
+own. The kit's model, an area and a perimeter term between the two
+terminals, already holds it. Magic's sky130 tech file keeps the MIM layers
+on planes of their own, which do not shield the metal 3 to 4 and 4 to 5
+overlap, so the overlap is counted twice: 9.43 pF on the 99 units of Cc,
+which lowers the zero by about 4%. The other 11.2 fF a unit (overlap outside
+the top plate and fringe) is kept. The netlist keeps the double count for
+the reason given above.
+
+Step bench on both netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/bitreg.toml step --corner tt -j 1`` with the 100 ns
+trapezoidal deck, the two runs side by side on the shared 8-core machine,
+CPU time from ``/usr/bin/time`` over the three runs (ESR 0, 0.1 and 0.3 Ohm):
+
+==============================  ========  ==================  ====================
+Netlist of the drawn cells      CPU (s)   Wall per run (s)    Undershoot (mV)
+==============================  ========  ==================  ====================
+signoff's extraction            258.6     79 to 85            24.286, 24.275, 24.242
+own extraction, fingers merged  124.7     35 to 40            24.290, 24.269, 24.241
+==============================  ========  ==================  ====================
+
+The undershoot agrees within 0.006 mV.
+
+Time steps of the long decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load, line, trim, mismatch and step decks held every run to a 100 ns
+largest step over 0.4 to 4.9 ms, so the step limit, not the circuit, set the
+number of points (19,131 on the load deck at tt against 2,196 with the new
+setting). They now use gear at a 1 us largest step. The step deck keeps its
+breakpoints every 25 ns for 30 us after the edge. Direct ngspice runs of the
+decks that signoff generated, on the own extraction at tt:
+
+===========  ============  ===========  ===============================================
+Deck         Before (s)    After (s)    Figures before and after
+===========  ============  ===========  ===============================================
+load         32.2          4.7          identical to 5 digits but ea_source_headroom_v
+                                        1.69493 and 1.69503 V
+line         25.8          4.7          identical
+trim         103.7         11.3         identical trim_codes.txt and figures
+mismatch     8.7           2.4          identical (nominal sample)
+step         31.1          18.7         undershoot 24.269 and 24.267 mV, rest identical
+===========  ============  ===========  ===============================================
+
+The same comparison at ff_hot and ss_cold (trim, step and line, direct
+ngspice) gives identical trim figures, line regulation and step figures but
+the undershoot, which reads 22.213 and 22.212 mV at ff_hot and 27.891 and
+27.883 mV at ss_cold (ESR 0.1 Ohm), and the load deck at both corners agrees
+within 0.01%. Every run reached the working state, which each deck checks
+before it prints a figure. Through ``signoff sim`` at tt the rows of these
+benches read as before: load, trim and step give the values of the earlier
+runs on the own extraction, line regulation is 0.116667 mV/V in both, and
+the 30-sample mismatch spread reads −2.7648% before and −2.7657% after. Line
+and mismatch at tt took 380 s of CPU before and 99 s after.
+
+CI estimate
+~~~~~~~~~~~
+
+No whole CI run was made with these changes. The table scales the sums of
+run times of the last CI run (README, Bench times, signoff's own extraction,
+trapezoidal decks) by ratios measured here at tt. The merged pass fingers
+halve a transistor run (0.48 on step and on two startup runs, 86.7 against
+41.8 s of CPU, settling 52.568 and 52.549 us), and gear at 1 us cuts the
+decks above by the ratios in the previous table. Benches without a measured
+ratio are marked.
+
+==================  ==============  ================  ==========================
+Bench               Before (s)      Estimate (s)      Basis
+==================  ==============  ================  ==========================
+startup             1,607           770               merge
+step                811             230               merge, gear
+mismatch            773             105               merge, gear
+load                908             65                merge, gear
+line                716             55                merge, gear
+trim                800             50                merge, gear
+loop                306             150               merge assumed at 0.5
+model               267             160               not measured
+trim_logic          190             150               not measured
+others              217             155               merge on the regulator's
+==================  ==============  ================  ==========================
+
+That is about 32 CPU-minutes of benches against 110. The three planted
+faults of the regulator rerun trim at each corner, the model bench at each
+corner and trim_logic once, about 6 CPU-minutes against 21. The three
+configurations of the drawn cells took 111 s of CPU together here (36, 15
+and 19 s of wall time). The whole run should then need about 45 CPU-minutes.
+Its wall time is then set by the longest single runs, trim_logic (190 s in
+the last CI run) and the model bench (97 s), with the planted faults after
+the rows.
+
+The startup and iq decks were not changed. On copies of them, gear at a
+100 ns largest step gave the startup settling times of the 20 ns trapezoidal
+deck within 0.1 us (70.19 against 70.27 us at ss_cold and 40.13 against
+40.15 us at ff_hot, 1 uF and 10 mA, hold and clamp release within 0.1 us) in
+a third of the time, and gear at 1 us gave the quiescent current of the
+100 ns deck (102.136 against 102.128 uA at tt) in a fifth of the time.
