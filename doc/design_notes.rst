@@ -591,6 +591,13 @@ runs on the own extraction, line regulation is 0.116667 mV/V in both, and
 the 30-sample mismatch spread reads −2.7648% before and −2.7657% after. Line
 and mismatch at tt took 380 s of CPU before and 99 s after.
 
+Two of the regulator's planted faults were rerun on the new decks and the
+own extraction (``signoff run signoff/bitreg.toml --only faults -j 2``,
+stopped before trim_last_bit_kept because the check also reruns every clean
+row). trim_taps_swapped reads monotonic 0 at all three corners in 44 s of
+wall time, and ea_bias_sink_long puts the model's undershoot at 82.9 to
+129.5 mV in 100 s.
+
 CI estimate
 ~~~~~~~~~~~
 
