@@ -605,7 +605,9 @@ No whole CI run was made with these changes. The table scales the sums of
 run times of the last CI run (README, Bench times, signoff's own extraction,
 trapezoidal decks) by ratios measured here at tt. The merged pass fingers
 halve a transistor run (0.48 on step and on two startup runs, 86.7 against
-41.8 s of CPU, settling 52.568 and 52.549 us), and gear at 1 us cuts the
+41.8 s of CPU, settling 52.568 and 52.549 us, and 0.37 on the 13 loop runs
+at tt, 95.3 against 35.2 s, worst phase margin 57.643 and 57.651 deg), and
+gear at 1 us cuts the
 decks above by the ratios in the previous table. Benches without a measured
 ratio are marked.
 
@@ -618,13 +620,13 @@ mismatch            773             105               merge, gear
 load                908             65                merge, gear
 line                716             55                merge, gear
 trim                800             50                merge, gear
-loop                306             150               merge assumed at 0.5
+loop                306             115               merge
 model               267             160               not measured
 trim_logic          190             150               not measured
 others              217             155               merge on the regulator's
 ==================  ==============  ================  ==========================
 
-That is about 32 CPU-minutes of benches against 110. The three planted
+That is about 31 CPU-minutes of benches against 110. The three planted
 faults of the regulator rerun trim at each corner, the model bench at each
 corner and trim_logic once, about 6 CPU-minutes against 21. The three
 configurations of the drawn cells took 111 s of CPU together here (36, 15
