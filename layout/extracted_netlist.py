@@ -8,6 +8,7 @@ draw in the mismatch runs, and merging them would make one draw of several.
 """
 
 import argparse
+import os
 import re
 import sys
 from collections import defaultdict
@@ -167,7 +168,7 @@ def wiring(capacitors, removed):
             nets = " ".join(sorted(pair))
             raise NetlistError(f"plate overlap of {farads:.4g} F between {nets} exceeds its wiring")
         pairs[pair] = max(pairs[pair] - farads, 0.0)
-    return {pair: farads for pair, farads in pairs.items() if farads > 0}
+    return {pair: farads for pair, farads in pairs.items() if farads != 0}
 
 
 def text_of(value):
@@ -216,6 +217,10 @@ def main(argv=None):
     parser.add_argument("--substrate", default="VSUBS",
                         help="Magic's name of an untied substrate, written as node 0")
     options = parser.parse_args(argv)
+
+    # a failed run must not leave the last netlist behind
+    if os.path.exists(options.output):
+        os.remove(options.output)
 
     try:
         ports, parameters = schematic_ports(options.schematic, options.cell)

@@ -120,3 +120,11 @@ def test_port_without_net_fails(tmp_path):
     assert result.returncode != 0
     assert "vss" in result.stderr
     assert not output.exists()
+
+
+def test_failed_run_removes_old_netlist(tmp_path):
+    result, output = run(tmp_path, "fingers.spice", "--merge", PFET)
+    assert result.returncode == 0, result.stderr
+    result, output = run(tmp_path, "garbled.spice", "--merge", PFET)
+    assert result.returncode != 0
+    assert not output.exists()
