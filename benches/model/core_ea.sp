@@ -10,8 +10,13 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* ota current out of ea against the input difference vref - fb
-dc vfb -0.3 0.3 0.005
+* ota current out of ea against the input difference vref - fb, fine near
+* zero and coarse out to saturation
+dc vfb -0.02 0.02 0.005
+let difference = -v(fb, vref)
+let sink = -i(vea)
+wrdata ea_transfer_near.txt difference sink
+dc vfb -0.3 0.3 0.03
 let difference = -v(fb, vref)
 let sink = -i(vea)
 wrdata ea_transfer.txt difference sink
@@ -30,23 +35,38 @@ let sink = -i(vea)
 wrdata ea_output_source.txt sink
 alter vfb dc = 0
 
-* admittance of ea, then transconductance, then the pass gate node
+* currents out of ea and pg with ea, pg and then the supply driven, so that
+* the fit can let pg follow ea through the follower as built
 alter vea ac = 1
 ac dec 20 1 1e9
 let yr = real(-i(vea))
 let yi = imag(-i(vea))
-wrdata ea_admittance.txt yr yi
+let pr = real(-i(vpg))
+let pq = imag(-i(vpg))
+wrdata ea_admittance.txt yr yi pr pq
 alter vea ac = 0
+alter vpg ac = 1
+ac dec 20 1 1e9
+let yr = real(-i(vea))
+let yi = imag(-i(vea))
+let pr = real(-i(vpg))
+let pq = imag(-i(vpg))
+wrdata pg_admittance.txt yr yi pr pq
+alter vpg ac = 0
+alter vsupply ac = 1
+ac dec 20 1 1e9
+let yr = real(-i(vea))
+let yi = imag(-i(vea))
+let pr = real(-i(vpg))
+let pq = imag(-i(vpg))
+wrdata supply_admittance.txt yr yi pr pq
+alter vsupply ac = 0
+
+* transconductance
 alter vfb ac = 1
 ac dec 20 1e3 1e9
 let gr = real(i(vea))
 let gi = imag(i(vea))
 wrdata ea_transconductance.txt gr gi
-alter vfb ac = 0
-alter vpg ac = 1
-ac dec 20 1e4 1e8
-let yr = real(-i(vpg))
-let yi = imag(-i(vpg))
-wrdata pg_admittance.txt yr yi
 .endc
 .end

@@ -16,16 +16,16 @@ rtrim3 trim3 0 1k
 lbond vout pad 1n
 resr pad cap 0.3
 cout cap 0 100n
-vset setting 0 pwl(0 0.1m 100u 0.1m 100.1u 10m)
+vset setting 0 pwl(0 0.1m 20u 0.1m 20.1u 10m)
 bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(vout)=1.8
 
 .control
 set num_threads=1
 save v(vout)
-tran 5n 200u 0 20n
-meas tran vout_settled avg v(vout) from=90u to=100u
-meas tran vout_low min v(vout) from=100u to=130u
+tran 5n 50u 0 20n
+meas tran vout_settled avg v(vout) from=10u to=20u
+meas tran vout_low min v(vout) from=20u to=50u
 echo "model $&vout_settled $&vout_low" > model_step.txt
 .endc
 .end
