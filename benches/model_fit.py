@@ -24,12 +24,14 @@ SOFT_START_RELEASE = 5.1e-6
 # defaults of model/bitreg.va, the fit at tt, for the logic bench when no
 # corner is given
 DEFAULTS = {
-    "vref": 1.224, "vin_on": 0.7973, "tau_ref": 4.29e-06, "tau_ss": 8.095e-06, "gm_ea": 7.192e-05,
-    "isat_ea": 7.22e-06, "f_ea": 8.147e+06, "go_ea": 1.833e-08, "ea_mid": 0.8415, "ea_low": 0.05,
-    "ea_high": 0.05, "rz": 234800, "cc": 2.617e-10, "cea": 1.363e-13, "ibias_sf": 5.342e-05,
-    "go_sf": 1.7e-06, "ispec_sf": 1.469e-05, "vt_sf": 0.882, "n_sf": 1.26, "cpg": 7.504e-12,
-    "ispec_pass": 0.005116, "vt_pass": 0.972, "n_pass": 1.79, "lambda_pass": 0.338, "ratio": 1.47,
-    "step": 0.006142, "rdiv": 189200,
+    "vref": 1.224, "vin_on": 0.7972, "tau_ref": 4.339e-06, "tau_ss": 8.095e-06, "vin_fit": 3.3,
+    "vref_vin": 0.0002728, "tau_vref_fall": -1.483e-07, "tau_vref_rise": -1.699e-07,
+    "tau_vref_pole": 5.495e-07, "ss_vin": 0.001893, "gm_ea": 7.205e-05, "isat_ea": 7.234e-06,
+    "f_ea": 8.159e+06, "go_vss": -2.436e-08, "go_vin": 4.272e-08, "ea_mid": 0.841, "ea_low": 0.05,
+    "ea_high": 0.05, "rz": 2.349e+05, "cc": 2.617e-10, "cea_vss": -1.288e-14, "cea_vin": 1.007e-13,
+    "ibias_sf": 5.353e-05, "go_sf": 1.702e-06, "ispec_sf": 1.469e-05, "vt_sf": 0.882, "n_sf": 1.26,
+    "cpg_vin": 5.553e-12, "cpg_vss": 1.952e-12, "ispec_pass": 0.005116, "vt_pass": 0.972,
+    "n_pass": 1.79, "lambda_pass": 0.338, "ratio": 1.47, "step": 0.006142, "rdiv": 1.892e+05,
 }
 
 
@@ -152,12 +154,12 @@ def fit_output(level, sink_zero, sink_high, sink_low, window, vdd):
     return {"go": float(go), "mid": float(mid), "low": low, "high": high}
 
 
-def fit_admittance(freq, real, imag):
+def fit_admittance(freq, real, imag, band=(1e6, 3e6)):
     """Cc, Rz, the output conductance and C at ea from the admittance of ea.
 
     The node sees go + jwCea + 1/(Rz + 1/jwCc): Cc from the lowest frequency,
     Rz from the real part two decades above the zero, Cea from what is left
-    of the imaginary part at the highest frequency.
+    of the imaginary part over the band around the ea pole.
     """
     freq = np.asarray(freq, dtype=float)
     admittance = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
@@ -176,12 +178,149 @@ def fit_admittance(freq, real, imag):
     if rz_guess is None or rz_guess <= 0:
         raise MeasureError("no frequency where the rz-cc branch is resistive")
     rz = float(rz_guess)
-    top = len(freq) - 1
-    branch = 1 / (rz + 1 / (1j * omega[top] * cc))
-    cea = float((admittance.imag[top] - branch.imag) / omega[top])
+    inside = band_of(freq, band)
+    branch = rz_cc_branch(omega[inside], rz, cc)
+    cea = float(np.mean((admittance.imag[inside] - branch.imag) / omega[inside]))
     if cea <= 0:
         raise MeasureError("no capacitance left at ea")
     return {"cc": cc, "rz": rz, "go": go_low, "cea": cea}
+
+
+def band_of(freq, band):
+    inside = (freq >= band[0] * 0.999) & (freq <= band[1] * 1.001)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two points from {band[0]:g} to {band[1]:g} Hz")
+    return inside
+
+
+def rz_cc_branch(omega, rz, cc):
+    return 1 / (rz + 1 / (1j * omega * cc))
+
+
+def follow(driven, other, other_self, cross):
+    """Current out of a node when pg is left to the follower instead of held.
+
+    driven is the node's own current per volt with pg held, cross its current
+    per volt on pg, other the current out of pg per volt of the drive and
+    other_self that of pg per volt on pg. pg then moves by -other/other_self.
+    """
+    driven, other, other_self, cross = (np.asarray(value, dtype=complex)
+                                        for value in (driven, other, other_self, cross))
+    if np.any(other_self.real <= 0):
+        raise MeasureError("the pass gate node has no conductance to hold it")
+    return driven - cross * other / other_self
+
+
+def fit_supply_admittance(freq, admittance, rz, cc, band=(1e6, 3e6)):
+    """Output conductance and capacitance from ea to vin.
+
+    admittance is the current out of ea per volt on vin with ea held. It
+    holds the rz-cc branch to vin, which is taken off; what is left is
+    -(go_vin + jw cea_vin).
+    """
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    omega = 2 * np.pi * freq
+    rest = admittance + rz_cc_branch(omega, rz, cc)
+    inside = band_of(freq, band)
+    return {"go_vin": float(-rest.real[0]),
+            "cea_vin": float(np.mean(-rest.imag[inside] / omega[inside]))}
+
+
+def fit_reference_supply(freq, gain, band=(1e3, 2e5)):
+    """vref against the supply as k + jw tau / (1 + jw pole).
+
+    k is the gain at the lowest frequency. pole is searched on a log grid,
+    and tau, signed, follows from it by least squares over the band, each
+    frequency weighted alike.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    k = float(gain.real[0])
+    inside = band_of(freq, band)
+    omega = 2 * np.pi * freq[inside]
+    rest = gain[inside] - k
+    if np.any(np.abs(rest) == 0):
+        raise MeasureError("vref does not move with the supply in the band")
+    best = None
+    for pole in np.logspace(-9, -4, 501):
+        shape = 1j * omega / (1 + 1j * omega * pole)
+        weight = 1 / np.abs(rest)
+        tau = float(np.sum((weight * shape).conj() * weight * rest).real / np.sum(np.abs(weight * shape) ** 2))
+        error = float(np.sqrt(np.mean(np.abs(weight * (rest - tau * shape)) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, tau, float(pole))
+    error, tau, pole = best
+    if error > 0.3:
+        raise MeasureError(f"vref against the supply misfits by {100 * error:.0f}% rms")
+    return {"k": k, "tau": tau, "pole": pole, "rms_error": error}
+
+
+def edge_times(time, value):
+    """Midpoint crossings of a two-level waveform, each with +1 rising or -1 falling."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    middle = (value.min() + value.max()) / 2
+    side = value >= middle
+    found = []
+    for index in np.nonzero(side[1:] != side[:-1])[0]:
+        v0, v1 = value[index] - middle, value[index + 1] - middle
+        t0, t1 = time[index], time[index + 1]
+        found.append((float(t0 + (t1 - t0) * v0 / (v0 - v1)), 1 if v1 > v0 else -1))
+    return found
+
+
+def fit_reference_steps(time, vin, vref, hold, guard=0.5e-6, span=1e-6):
+    """Kick of vref on a falling and a rising supply step, as a time constant.
+
+    For each edge the area of vref above its level before the edge, less the
+    level it settles to, is divided by the supply step, so that a small
+    signal of the form jw tau gives tau. The level before each edge is the
+    mean over span, guard ahead of it, and the settled level the mean over
+    span, guard ahead of the next edge or the end.
+    """
+    time, vin, vref, hold = (np.asarray(value, dtype=float) for value in (time, vin, vref, hold))
+    found = edge_times(time, vin)
+    if [sense for _, sense in found] != [-1, 1]:
+        raise MeasureError("the supply must step down once and then up once")
+    if hold.max() > 0.4:
+        raise MeasureError("hold rose during the supply steps")
+    stops = [found[1][0], time[-1] + guard]
+    taus = {}
+    for (edge, sense), stop in zip(found, stops):
+        start = edge - guard - span
+        if start < time[0]:
+            raise MeasureError("no settled span before a supply edge")
+
+        def mean(low, high, value):
+            inside = (time >= low) & (time <= high)
+            if inside.sum() < 2:
+                raise MeasureError("too few samples to average")
+            return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+        before = mean(start, edge - guard, vref)
+        if not 1.1 < before < 1.35:
+            raise MeasureError(f"vref is {before:.3f} V before a supply edge: not the working state")
+        after = mean(stop - guard - span, stop - guard, vref)
+        step = mean(stop - guard - span, stop - guard, vin) - mean(start, edge - guard, vin)
+        inside = (time >= edge - guard) & (time <= stop - guard)
+        excess = vref[inside] - before - (after - before) * (time[inside] >= edge)
+        taus["fall" if sense < 0 else "rise"] = float(np.trapezoid(excess, time[inside]) / step)
+    return taus
+
+
+def fit_soft_start_supply(freq, gain, tau_ss, band=(1e5, 1e6)):
+    """Share of a supply step that reaches ss at once, with vref held.
+
+    ss is taken as k jw tau_ss / (1 + jw tau_ss) of the supply, fitted by
+    least squares over the band.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    inside = band_of(freq, band)
+    omega = 2 * np.pi * freq[inside]
+    shape = 1j * omega * tau_ss / (1 + 1j * omega * tau_ss)
+    return float(np.sum(shape.conj() * gain[inside]).real / np.sum(np.abs(shape) ** 2))
 
 
 def fit_pole(freq, real, imag):
@@ -349,7 +488,24 @@ def reference_bias(folder, values):
     with open(os.path.join(folder, "bias.inc"), "w") as handle:
         handle.write(f"vvref vref 0 {vref:.6f}\nvhold hold 0 0\n"
                      f"isink_ea ibias_ea 0 {sink_ea:.6e}\nisink_buf ibias_buf 0 {sink_buf:.6e}\n")
-    return vref, sink_ea
+    return vref, sink_ea, gmin
+
+
+def reference_steps(folder, values, gmin):
+    """Kick of vref on the supply steps, from the working state.
+
+    The transient starts from an operating point that can land
+    res_xhigh_po in a false state, at a gmin that need not be the one that
+    served the opened core, so each gmin is tried in turn.
+    """
+    failure = None
+    for trial in dict.fromkeys((gmin, "1e-10", "1e-9", "1e-12")):
+        run_ngspice("reference_line.sp", folder, {**values, "$GMIN": trial})
+        time, steps = read_columns(os.path.join(folder, "reference_line.txt"), ["v(vin)", "v(vref)", "v(hold)"])
+        if 1.1 < steps["v(vref)"][0] < 1.35 and steps["v(hold)"][0] < 0.4:
+            return fit_reference_steps(time, steps["v(vin)"], steps["v(vref)"], steps["v(hold)"])
+        failure = f"vref {steps['v(vref)'][0]:.3f} V, hold {steps['v(hold)'][0]:.2f} V"
+    raise MeasureError(f"reference_line.sp: no gmin gave the working state ({failure})")
 
 
 def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
@@ -364,7 +520,13 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
     # gate would put it
     with open(os.path.join(folder, "levels.inc"), "w") as handle:
         handle.write(f".param ea_level={vdd - 2.0:.3f} pg_level={vdd - 1.0:.3f}\n")
-    params["vref"], sink_ea = reference_bias(folder, values)
+    params["vref"], sink_ea, gmin = reference_bias(folder, values)
+    freq, gain = read_columns(os.path.join(folder, "vref_supply.txt"), ["rr", "ri"])
+    line = fit_reference_supply(freq, gain["rr"] + 1j * gain["ri"])
+    params.update(vin_fit=vdd, vref_vin=line["k"], tau_vref_pole=line["pole"])
+    params["_tau_vref_vin"] = line["tau"]
+    kick = reference_steps(folder, values, gmin)
+    params.update(tau_vref_fall=kick["fall"], tau_vref_rise=kick["rise"])
     run_ngspice("core_dc.sp", folder, values)
     pg, near = read_columns(os.path.join(folder, "core_dc_near.txt"), ["pass", "follower"])
     _, far = read_columns(os.path.join(folder, "core_dc_far.txt"), ["pass"])
@@ -402,22 +564,45 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
 
     # error amplifier and pass gate node
     run_ngspice("core_ea.sp", folder, values)
+    _, near = read_columns(os.path.join(folder, "ea_transfer_near.txt"), ["difference", "sink"])
     _, transfer = read_columns(os.path.join(folder, "ea_transfer.txt"), ["difference", "sink"])
-    ota = fit_transfer(transfer["difference"], transfer["sink"])
+    ota = fit_transfer(np.concatenate([near["difference"], transfer["difference"]]),
+                       np.concatenate([near["sink"], transfer["sink"]]))
     params.update(gm_ea=ota["gm"], isat_ea=ota["isat"])
     level, zero = read_columns(os.path.join(folder, "ea_output_zero.txt"), ["sink"])
     _, sinking = read_columns(os.path.join(folder, "ea_output_sink.txt"), ["sink"])
     _, sourcing = read_columns(os.path.join(folder, "ea_output_source.txt"), ["sink"])
     output = fit_output(level, zero["sink"], sinking["sink"], sourcing["sink"],
                         (ea_level - 0.4, ea_level + 0.4), vdd)
-    params.update(go_ea=output["go"], ea_mid=output["mid"], ea_low=output["low"], ea_high=output["high"])
-    freq, admittance = read_columns(os.path.join(folder, "ea_admittance.txt"), ["yr", "yi"])
-    network = fit_admittance(freq, admittance["yr"], admittance["yi"])
-    params.update(rz=network["rz"], cc=network["cc"], cea=network["cea"])
+    params.update(ea_mid=output["mid"], ea_low=output["low"], ea_high=output["high"])
+
+    # pg follows ea through the follower as built: the three runs hold ea
+    # and pg and drive ea, pg and the supply in turn
+    runs = {}
+    for name in ("ea", "pg", "supply"):
+        freq, run = read_columns(os.path.join(folder, f"{name}_admittance.txt"), ["yr", "yi", "pr", "pq"])
+        runs[name] = (run["yr"] + 1j * run["yi"], run["pr"] + 1j * run["pq"])
+        if len(freq) != len(runs["ea"][0]):
+            raise MeasureError(f"{name}_admittance.txt: the sweeps differ")
+    ea_own, pg_from_ea = runs["ea"]
+    ea_from_pg, pg_own = runs["pg"]
+    ea_from_supply, pg_from_supply = runs["supply"]
+    sweep = freq
+    following = follow(ea_own, pg_from_ea, pg_own, ea_from_pg)
+    params["_follower_gain"] = float((-pg_from_ea[0] / pg_own[0]).real)
+    network = fit_admittance(freq, following.real, following.imag)
+    supply = fit_supply_admittance(freq, follow(ea_from_supply, pg_from_supply, pg_own, ea_from_pg),
+                                   network["rz"], network["cc"])
+    params.update(rz=network["rz"], cc=network["cc"], go_vin=supply["go_vin"],
+                  go_vss=output["go"] - supply["go_vin"], cea_vin=supply["cea_vin"],
+                  cea_vss=network["cea"] - supply["cea_vin"])
+    params["_cea"] = network["cea"]
     freq, gain = read_columns(os.path.join(folder, "ea_transconductance.txt"), ["gr", "gi"])
     params["f_ea"] = fit_pole(freq, gain["gr"], gain["gi"])["pole"]
-    freq, node = read_columns(os.path.join(folder, "pg_admittance.txt"), ["yr", "yi"])
-    params["cpg"] = fit_capacitance(freq, node["yi"], 1e6)
+    cpg = fit_capacitance(sweep, pg_own.imag, 1e6)
+    params["cpg_vin"] = fit_capacitance(sweep, -pg_from_supply.imag, 1e6)
+    params["cpg_vss"] = cpg - params["cpg_vin"]
+    params["_cpg"] = cpg
 
     # divider
     runs = []
@@ -441,10 +626,14 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
     reference = fit_reference_start(time, start["v(vin)"], start["v(vref)"], params["vref"])
     params.update(vin_on=reference["vin_on"], tau_ref=reference["tau"])
 
-    # soft start after hold
-    run_ngspice("soft_start.sp", folder, {**values, "$VREF": f"{params['vref']:.6f}", "$SINK_EA": f"{sink_ea:.6e}"})
+    # soft start after hold, and ss against the supply with vref held
+    held = {**values, "$VREF": f"{params['vref']:.6f}", "$SINK_EA": f"{sink_ea:.6e}"}
+    run_ngspice("soft_start.sp", folder, held)
     time, soft = read_columns(os.path.join(folder, "soft_start.txt"), ["v(ss)"])
     params["tau_ss"] = fit_soft_start(time, soft["v(ss)"], params["vref"], SOFT_START_RELEASE)
+    run_ngspice("soft_start_supply.sp", folder, held)
+    freq, gain = read_columns(os.path.join(folder, "ss_supply.txt"), ["sr", "si"])
+    params["ss_vin"] = fit_soft_start_supply(freq, gain["sr"] + 1j * gain["si"], params["tau_ss"])
     return params
 
 

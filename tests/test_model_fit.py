@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import model_fit
-from model import read_line, undershoot_error_pct
+from model import largest_excursion, line_step_error_pct, read_line, settled, undershoot_error_pct
 from waveform import MeasureError
 
 PHIT = model_fit.thermal_voltage(27)
@@ -97,6 +97,15 @@ def test_admittance_gives_the_rz_cc_network():
     assert network["cc"] == pytest.approx(250e-12, rel=0.02)
     assert network["rz"] == pytest.approx(235e3, rel=0.02)
     assert network["cea"] == pytest.approx(100e-15, rel=0.05)
+
+
+def test_admittance_takes_cea_in_its_band():
+    freq = 10 ** np.arange(0, 9.01, 0.05)
+    value = admittance(freq, 250e-12, 235e3, 20e-9, 90e-15)
+    # 50 fF more above 20 MHz must not reach the fit
+    value = value + 2j * np.pi * freq * 50e-15 * (freq > 20e6)
+    network = model_fit.fit_admittance(freq, value.real, value.imag)
+    assert network["cea"] == pytest.approx(90e-15, rel=0.03)
 
 
 def test_admittance_without_capacitance_fails():
@@ -246,3 +255,174 @@ def test_soft_start_that_was_not_discharged_fails():
     time = np.arange(0, 80e-6, 0.05e-6)
     with pytest.raises(MeasureError):
         model_fit.fit_soft_start(time, np.full(time.shape, 1.0), 1.22, 5.1e-6)
+
+
+def follower_runs(freq, ce, cgs, cp, gm, gds):
+    """Admittances of ea and pg, each held in turn, for a follower with its
+    gate-source capacitance cgs between them."""
+    omega = 2j * np.pi * freq
+    ea_own = omega * (ce + cgs)
+    pg_from_ea = -gm - omega * cgs
+    pg_own = gm + gds + omega * (cp + cgs)
+    ea_from_pg = -omega * cgs
+    return ea_own, pg_from_ea, pg_own, ea_from_pg
+
+
+def test_follower_takes_the_gate_source_capacitance_off_ea():
+    freq = 10 ** np.arange(5, 7.01, 0.05)
+    ea_own, pg_from_ea, pg_own, ea_from_pg = follower_runs(freq, 90e-15, 60e-15, 7.5e-12, 0.75e-3, 17e-6)
+    following = model_fit.follow(ea_own, pg_from_ea, pg_own, ea_from_pg)
+    gain = -pg_from_ea / pg_own
+    expected = 2j * np.pi * freq * (90e-15 + 60e-15 * (1 - gain))
+    assert np.allclose(following, expected, rtol=1e-9)
+    at_1mhz = np.argmin(abs(freq - 1e6))
+    assert following.imag[at_1mhz] / (2 * np.pi * 1e6) == pytest.approx(91.4e-15, rel=0.01)
+    # a follower of the opposite sense doubles the capacitance instead
+    swapped = model_fit.follow(ea_own, -pg_from_ea, pg_own, ea_from_pg)
+    assert swapped.imag[at_1mhz] / (2 * np.pi * 1e6) > 200e-15
+
+
+def test_follower_with_a_floating_pass_gate_fails():
+    freq = 10 ** np.arange(5, 7.01, 0.05)
+    ea_own, pg_from_ea, pg_own, ea_from_pg = follower_runs(freq, 90e-15, 60e-15, 7.5e-12, 0.75e-3, 17e-6)
+    with pytest.raises(MeasureError):
+        model_fit.follow(ea_own, pg_from_ea, pg_own.imag * 1j, ea_from_pg)
+
+
+def test_supply_admittance_of_ea():
+    freq = 10 ** np.arange(0, 9.01, 0.05)
+    omega = 2j * np.pi * freq
+    branch = 1 / (235e3 + 1 / (omega * 250e-12))
+    value = -(42e-9 + omega * 100e-15) - branch
+    fit = model_fit.fit_supply_admittance(freq, value, 235e3, 250e-12)
+    assert fit["go_vin"] == pytest.approx(42e-9, rel=0.02)
+    assert fit["cea_vin"] == pytest.approx(100e-15, rel=0.03)
+    reversed_sense = model_fit.fit_supply_admittance(freq, 42e-9 + omega * 100e-15 - branch, 235e3, 250e-12)
+    assert reversed_sense["go_vin"] == pytest.approx(-42e-9, rel=0.02)
+    assert reversed_sense["cea_vin"] == pytest.approx(-100e-15, rel=0.03)
+
+
+def reference_gain(freq, k, tau, pole):
+    omega = 2j * np.pi * freq
+    return k + omega * tau / (1 + omega * pole)
+
+
+@pytest.mark.parametrize("tau", [-160e-9, 80e-9])
+def test_reference_against_the_supply(tau):
+    freq = 10 ** np.arange(1, 7.01, 0.05)
+    fit = model_fit.fit_reference_supply(freq, reference_gain(freq, 2.7e-4, tau, 540e-9))
+    assert fit["k"] == pytest.approx(2.7e-4, rel=1e-3)
+    assert fit["tau"] == pytest.approx(tau, rel=0.03)
+    assert fit["pole"] == pytest.approx(540e-9, rel=0.05)
+
+
+def test_reference_against_the_supply_that_misfits():
+    freq = 10 ** np.arange(1, 7.01, 0.05)
+    rng = np.random.default_rng(1)
+    noise = rng.normal(size=freq.shape) + 1j * rng.normal(size=freq.shape)
+    with pytest.raises(MeasureError):
+        model_fit.fit_reference_supply(freq, 1e-3 * noise)
+
+
+def test_reference_against_the_supply_needs_the_band():
+    freq = 10 ** np.arange(1, 2.51, 0.05)
+    with pytest.raises(MeasureError):
+        model_fit.fit_reference_supply(freq, reference_gain(freq, 2.7e-4, -160e-9, 540e-9))
+
+
+def test_soft_start_against_the_supply():
+    freq = 10 ** np.arange(3, 7.01, 0.05)
+    omega = 2j * np.pi * freq
+    for share in (2e-3, -4e-3):
+        gain = share * omega * 8e-6 / (1 + omega * 8e-6)
+        assert model_fit.fit_soft_start_supply(freq, gain, 8e-6) == pytest.approx(share, rel=1e-6)
+
+
+def test_largest_excursion_keeps_its_sign():
+    assert largest_excursion(1.8, 1.7988, 1.8107) == pytest.approx(0.0107)
+    assert largest_excursion(1.8, 1.7893, 1.8012) == pytest.approx(-0.0107)
+    with pytest.raises(MeasureError):
+        largest_excursion(1.8, 1.801, 1.81)
+
+
+def test_line_step_error_against_the_transistors():
+    assert line_step_error_pct(12.3, 10.7) == pytest.approx(14.953, rel=1e-4)
+    assert line_step_error_pct(10.7, 12.3) == pytest.approx(13.008, rel=1e-4)
+    assert line_step_error_pct(21.4, 10.7) == pytest.approx(100)
+    assert line_step_error_pct(-10.7, 10.7) == pytest.approx(200)
+    with pytest.raises(MeasureError):
+        line_step_error_pct(1.0, 0.0)
+
+
+def test_level_that_drifts_before_a_step_fails():
+    settled(1.8003, 1.8, "run")
+    with pytest.raises(MeasureError):
+        settled(1.8006, 1.8, "run")
+    with pytest.raises(MeasureError):
+        settled(1.8, 1.8006, "run")
+
+
+def test_model_follows_its_reference_slope_on_the_supply(tmp_path):
+    assert os.path.isfile(model_fit.OSDI), "make model first"
+    params = {**model_fit.DEFAULTS, "vref_vin": 0.01}
+    (tmp_path / "card.inc").write_text(model_fit.model_card(params, "bitreg_fit") + "\n")
+    deck = f"""model output at both ends of the supply
+.control
+pre_osdi {model_fit.OSDI}
+.endc
+.include card.inc
+vsupply vin 0 3.0
+nreg vin vout 0 trim0 trim1 trim2 trim3 bitreg_fit
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+iload vout 0 10m
+.nodeset v(vout)=1.8
+.control
+op
+echo "low $&v(vout)" > supply.txt
+alter vsupply dc = 3.6
+op
+echo "high $&v(vout)" >> supply.txt
+.endc
+.end
+"""
+    (tmp_path / "supply.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "supply.sp"], cwd=tmp_path, check=True, capture_output=True)
+    values = dict(line.split() for line in (tmp_path / "supply.txt").read_text().splitlines())
+    shift = float(values["high"]) - float(values["low"])
+    assert shift == pytest.approx(0.6 * 0.01 * params["ratio"], rel=0.1)
+
+
+def supply_steps(tau_fall, tau_rise, pole=0.6e-6, k=2.7e-4, base=1.224):
+    """vin down by 0.6 V at 5 us and back at 30 us, each in 1 us, and a vref
+    that follows it with a slope k and a kick tau dvin/dt through one pole."""
+    time = np.arange(0, 55e-6, 5e-9)
+    vin = np.interp(time, [0, 5e-6, 6e-6, 30e-6, 31e-6, 55e-6], [3.6, 3.6, 3.0, 3.0, 3.6, 3.6])
+    slope = np.gradient(vin, time)
+    kick = np.zeros_like(time)
+    for index in range(1, len(time)):
+        tau = tau_fall if slope[index] < 0 else tau_rise
+        step = time[index] - time[index - 1]
+        kick[index] = kick[index - 1] + step * (tau * slope[index] - kick[index - 1]) / pole
+    return time, vin, base + k * (vin - 3.6) + kick, np.zeros_like(time)
+
+
+@pytest.mark.parametrize("tau_fall, tau_rise", [(-140e-9, -165e-9), (-165e-9, -140e-9)])
+def test_reference_kick_on_each_supply_edge(tau_fall, tau_rise):
+    time, vin, vref, hold = supply_steps(tau_fall, tau_rise)
+    taus = model_fit.fit_reference_steps(time, vin, vref, hold)
+    assert taus["fall"] == pytest.approx(tau_fall, rel=0.02)
+    assert taus["rise"] == pytest.approx(tau_rise, rel=0.02)
+
+
+def test_reference_kick_needs_the_working_state_and_both_edges():
+    time, vin, vref, hold = supply_steps(-140e-9, -165e-9)
+    with pytest.raises(MeasureError):
+        model_fit.fit_reference_steps(time, vin, vref, hold + 3.0 * (time > 40e-6))
+    with pytest.raises(MeasureError):
+        model_fit.fit_reference_steps(time, vin, vref - 1.2, hold)
+    cut = time < 25e-6
+    with pytest.raises(MeasureError):
+        model_fit.fit_reference_steps(time[cut], vin[cut], vref[cut], hold[cut])

@@ -18,5 +18,14 @@ let hold_op = v(hold)
 let sink_ea = i(vsense_ea)
 let sink_buf = i(vsense_buf)
 echo "reference $&vref_op $&hold_op $&sink_ea $&sink_buf" > core_op.txt
+
+* vref against the supply
+set wr_vecnames
+set wr_singlescale
+alter vsupply ac = 1
+ac dec 20 10 1e7
+let rr = real(v(vref))
+let ri = imag(v(vref))
+wrdata vref_supply.txt rr ri
 .endc
 .end
