@@ -118,12 +118,13 @@ def fit_transfer(difference, sink, window=0.0101):
     return {"gm": gm, "isat": isat, "offset": offset}
 
 
-def fit_output(level, sink_zero, sink_high, sink_low, window, vdd):
+def fit_output(level, sink_zero, sink_high, sink_low, window, vdd, saturated_level=None):
     """Output conductance, balance level and swing limits of the ota.
 
     sink_zero is taken with zero input, sink_high with the input driving the
     output down (sinking) and sink_low driving it up (sourcing, negative
-    sink). Window is the range of output levels the regulator uses.
+    sink), both of these on saturated_level when it is given. Window is the
+    range of output levels the regulator uses.
     """
     level = np.asarray(level, dtype=float)
     sink_zero = np.asarray(sink_zero, dtype=float)
@@ -134,8 +135,15 @@ def fit_output(level, sink_zero, sink_high, sink_low, window, vdd):
     if go <= 0:
         raise MeasureError(f"output conductance {go:g} S is not positive")
     mid = -intercept / go
+    if saturated_level is not None:
+        level = np.asarray(saturated_level, dtype=float)
+        inside = (level >= window[0]) & (level <= window[1])
+        if inside.sum() < 3:
+            raise MeasureError("too few saturated points in the output window")
 
     def edge(current, sign):
+        if len(current) != len(level):
+            raise MeasureError("a saturated sweep does not match its levels")
         current = sign * np.asarray(current, dtype=float)
         full = np.median(current[inside])
         if full <= 0:
@@ -209,6 +217,23 @@ def follow(driven, other, other_self, cross):
     if np.any(other_self.real <= 0):
         raise MeasureError("the pass gate node has no conductance to hold it")
     return driven - cross * other / other_self
+
+
+def follower_conductances(pg_from_ea, pg_own, pg_from_supply):
+    """Transconductance, drain conductance and bias-source conductance of the
+    follower from the currents out of pg at the lowest frequency.
+
+    With ea, pg and the supply held in turn, pg sees -gm from ea, gm + gds +
+    gbias from itself and -gbias from the supply.
+    """
+    gm = -float(np.real(pg_from_ea[0]))
+    gbias = -float(np.real(pg_from_supply[0]))
+    gds = float(np.real(pg_own[0])) - gm - gbias
+    if gm <= 0:
+        raise MeasureError("the follower does not pull pg down as ea falls")
+    if gds < 0 or gbias < 0:
+        raise MeasureError("a conductance at pg is negative")
+    return {"gm": gm, "gds": gds, "gbias": gbias}
 
 
 def fit_supply_admittance(freq, admittance, rz, cc, band=(1e6, 3e6)):
@@ -564,16 +589,16 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
 
     # error amplifier and pass gate node
     run_ngspice("core_ea.sp", folder, values)
-    _, near = read_columns(os.path.join(folder, "ea_transfer_near.txt"), ["difference", "sink"])
+    _, fine = read_columns(os.path.join(folder, "ea_transfer_near.txt"), ["difference", "sink"])
     _, transfer = read_columns(os.path.join(folder, "ea_transfer.txt"), ["difference", "sink"])
-    ota = fit_transfer(np.concatenate([near["difference"], transfer["difference"]]),
-                       np.concatenate([near["sink"], transfer["sink"]]))
+    ota = fit_transfer(np.concatenate([fine["difference"], transfer["difference"]]),
+                       np.concatenate([fine["sink"], transfer["sink"]]))
     params.update(gm_ea=ota["gm"], isat_ea=ota["isat"])
     level, zero = read_columns(os.path.join(folder, "ea_output_zero.txt"), ["sink"])
-    _, sinking = read_columns(os.path.join(folder, "ea_output_sink.txt"), ["sink"])
+    saturated, sinking = read_columns(os.path.join(folder, "ea_output_sink.txt"), ["sink"])
     _, sourcing = read_columns(os.path.join(folder, "ea_output_source.txt"), ["sink"])
     output = fit_output(level, zero["sink"], sinking["sink"], sourcing["sink"],
-                        (ea_level - 0.4, ea_level + 0.4), vdd)
+                        (ea_level - 0.4, ea_level + 0.4), vdd, saturated)
     params.update(ea_mid=output["mid"], ea_low=output["low"], ea_high=output["high"])
 
     # pg follows ea through the follower as built: the three runs hold ea
@@ -603,6 +628,16 @@ def fit_corner(header, netlist, folder, vdd, temp, vcore=1.8):
     params["cpg_vin"] = fit_capacitance(sweep, -pg_from_supply.imag, 1e6)
     params["cpg_vss"] = cpg - params["cpg_vin"]
     params["_cpg"] = cpg
+
+    # the follower's drain conductance shifts its gate drive, so its law is
+    # fitted again on that shifted drive
+    conductance = follower_conductances(pg_from_ea, pg_own, pg_from_supply)
+    sigma = conductance["gds"] / conductance["gm"]
+    drive = pg - ea_guess + sigma * (pg - pg_level)
+    follower = fit_ekv(drive, near["follower"] + bias, phit, 0.1 * ibias0, 40 * ibias0)
+    params.update(ispec_sf=follower["ispec"], vt_sf=follower["vt"], n_sf=follower["n"],
+                  sigma_sf=sigma, pg_fit=pg_level)
+    params["_gm_sf"] = ekv_slope(ibias, follower["ispec"], follower["n"], phit)
 
     # divider
     runs = []

@@ -39,12 +39,15 @@ module bitreg_model(vin, vout, vss, trim0, trim1, trim2, trim3);
     parameter real cea_vss = -1.288e-14;
     parameter real cea_vin = 1.007e-13;
 
-    // pmos follower: bias source from vin, pull-down by its own law
+    // pmos follower: bias source from vin, pull-down by its own law, with its
+    // drain conductance as a shift of the gate drive against pg - pg_fit
     parameter real ibias_sf = 5.353e-05 from (0:inf);
     parameter real go_sf = 1.702e-06 from [0:inf);
     parameter real ispec_sf = 1.469e-05 from (0:inf);
     parameter real vt_sf = 0.882;
     parameter real n_sf = 1.26 from (0:inf);
+    parameter real sigma_sf = 0;
+    parameter real pg_fit = 2.5;
     parameter real cpg_vin = 5.553e-12 from (0:inf);
     parameter real cpg_vss = 1.952e-12;
 
@@ -130,7 +133,7 @@ module bitreg_model(vin, vout, vss, trim0, trim1, trim2, trim3);
 
         // follower
         I(vin, pg) <+ (ibias_sf + go_sf * V(vin, pg)) * tanh(V(vin, pg) / 0.1);
-        i_sf = ekv(V(pg, ea) - vt_sf, ispec_sf, n_sf, $vt);
+        i_sf = ekv(V(pg, ea) - vt_sf + sigma_sf * (V(pg, vss) - pg_fit), ispec_sf, n_sf, $vt);
         I(pg, vss) <+ i_sf;
         I(vin, pg) <+ ddt(cpg_vin * V(vin, pg));
         I(pg, vss) <+ ddt(cpg_vss * V(pg, vss));

@@ -426,3 +426,29 @@ def test_reference_kick_needs_the_working_state_and_both_edges():
     cut = time < 25e-6
     with pytest.raises(MeasureError):
         model_fit.fit_reference_steps(time[cut], vin[cut], vref[cut], hold[cut])
+
+
+def test_follower_conductances_from_the_held_runs():
+    found = model_fit.follower_conductances([-0.74e-3], [0.7578e-3], [-2.83e-6])
+    assert found["gm"] == pytest.approx(0.74e-3)
+    assert found["gbias"] == pytest.approx(2.83e-6)
+    assert found["gds"] == pytest.approx(0.7578e-3 - 0.74e-3 - 2.83e-6)
+    with pytest.raises(MeasureError):
+        model_fit.follower_conductances([0.74e-3], [0.7578e-3], [-2.83e-6])
+    with pytest.raises(MeasureError):
+        model_fit.follower_conductances([-0.76e-3], [0.7578e-3], [-2.83e-6])
+
+
+def test_output_limits_on_a_coarser_saturated_sweep():
+    vdd = 3.3
+    level = np.arange(0.05, 3.25, 0.05)
+    coarse = np.arange(0.05, 3.25, 0.1)
+    zero = 20e-9 * (level - 0.8)
+    output = model_fit.fit_output(level, zero, 7e-6 * room(coarse - 0.35), -7e-6 * room(vdd - coarse - 0.55),
+                                  (1.1, 1.9), vdd, coarse)
+    assert output["go"] == pytest.approx(20e-9, rel=0.01)
+    assert output["low"] == pytest.approx(0.35, abs=0.1)
+    assert output["high"] == pytest.approx(0.55, abs=0.1)
+    with pytest.raises(MeasureError):
+        model_fit.fit_output(level, zero, 7e-6 * room(coarse - 0.35), -7e-6 * room(vdd - coarse - 0.55),
+                             (1.1, 1.9), vdd)

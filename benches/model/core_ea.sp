@@ -21,16 +21,17 @@ let difference = -v(fb, vref)
 let sink = -i(vea)
 wrdata ea_transfer.txt difference sink
 
-* against the output level, balanced and at both saturations
+* against the output level, balanced and at both saturations; saturated
+* points converge slowly, so those sweeps are coarser
 dc vea 0.05 $TOP 0.05
 let sink = -i(vea)
 wrdata ea_output_zero.txt sink
 alter vfb dc = -0.2
-dc vea 0.05 $TOP 0.05
+dc vea 0.05 $TOP 0.1
 let sink = -i(vea)
 wrdata ea_output_sink.txt sink
 alter vfb dc = 0.2
-dc vea 0.05 $TOP 0.05
+dc vea 0.05 $TOP 0.1
 let sink = -i(vea)
 wrdata ea_output_source.txt sink
 alter vfb dc = 0
