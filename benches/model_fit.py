@@ -29,9 +29,10 @@ DEFAULTS = {
     "tau_vref_pole": 5.495e-07, "ss_vin": 0.001893, "gm_ea": 7.205e-05, "isat_ea": 7.234e-06,
     "f_ea": 8.159e+06, "go_vss": -2.436e-08, "go_vin": 4.272e-08, "ea_mid": 0.841, "ea_low": 0.05,
     "ea_high": 0.05, "rz": 2.349e+05, "cc": 2.617e-10, "cea_vss": -1.288e-14, "cea_vin": 1.007e-13,
-    "ibias_sf": 5.353e-05, "go_sf": 1.702e-06, "ispec_sf": 1.469e-05, "vt_sf": 0.882, "n_sf": 1.26,
-    "cpg_vin": 5.553e-12, "cpg_vss": 1.952e-12, "ispec_pass": 0.005116, "vt_pass": 0.972,
-    "n_pass": 1.79, "lambda_pass": 0.338, "ratio": 1.47, "step": 0.006142, "rdiv": 1.892e+05,
+    "ibias_sf": 5.353e-05, "go_sf": 1.702e-06, "ispec_sf": 1.483e-05, "vt_sf": 0.876, "n_sf": 1.29,
+    "sigma_sf": 0.01975, "pg_fit": 2.504, "cpg_vin": 5.553e-12, "cpg_vss": 1.952e-12,
+    "ispec_pass": 0.005116, "vt_pass": 0.972, "n_pass": 1.79, "lambda_pass": 0.338, "ratio": 1.47,
+    "step": 0.006142, "rdiv": 1.892e+05,
 }
 
 

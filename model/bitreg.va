@@ -43,11 +43,11 @@ module bitreg_model(vin, vout, vss, trim0, trim1, trim2, trim3);
     // drain conductance as a shift of the gate drive against pg - pg_fit
     parameter real ibias_sf = 5.353e-05 from (0:inf);
     parameter real go_sf = 1.702e-06 from [0:inf);
-    parameter real ispec_sf = 1.469e-05 from (0:inf);
-    parameter real vt_sf = 0.882;
-    parameter real n_sf = 1.26 from (0:inf);
-    parameter real sigma_sf = 0;
-    parameter real pg_fit = 2.5;
+    parameter real ispec_sf = 1.483e-05 from (0:inf);
+    parameter real vt_sf = 0.876;
+    parameter real n_sf = 1.29 from (0:inf);
+    parameter real sigma_sf = 0.01975;
+    parameter real pg_fit = 2.504;
     parameter real cpg_vin = 5.553e-12 from (0:inf);
     parameter real cpg_vss = 1.952e-12;
 
