@@ -13,6 +13,7 @@ SHOWN = {
     "rz": ("rz_kohm", 1e-3), "cc": ("cc_pf", 1e12), "_cea": ("cea_ff", 1e15),
     "cea_vin": ("cea_vin_ff", 1e15), "go_vss": ("go_vss_ns", 1e9), "go_vin": ("go_vin_ns", 1e9),
     "_ibias_sf": ("ibias_sf_ua", 1e6), "_gm_sf": ("gm_sf_ms", 1e3), "_follower_gain": ("follower_gain", 1),
+    "sigma_sf": ("sigma_sf", 1),
     "_cpg": ("cpg_pf", 1e12), "cpg_vin": ("cpg_vin_pf", 1e12),
     "vt_pass": ("vt_pass_v", 1), "n_pass": ("n_pass", 1), "vref": ("vref_v", 1),
     "vref_vin": ("vref_vin_mv_per_v", 1e3), "_tau_vref_vin": ("tau_vref_vin_ns", 1e9),
