@@ -94,9 +94,10 @@ resistance and capacitance). The columns come from these runs:
 - Model: ``make model-column``, the Verilog-A model with its parameters
   fitted at each corner from block simulations of the extracted cells
   (``studies/model_column.py``). The model has no hold, clamp or replica
-  preset, no supply dependence of its reference and no bias currents, so it
-  gives no figure for the power-on, line, loop, supply-current and reference
-  rows. It is fitted at the corner's own temperature, so
+  preset and no bias currents, so it gives no figure for the power-on,
+  supply-current and reference rows. The study runs no line, loop or
+  rejection rows; the model's line step and rejection are compared with the
+  transistors' under Model below. It is fitted at the corner's own temperature, so
   the VOUT rows that sweep temperature have a model figure at that
   temperature only.
 
@@ -115,14 +116,14 @@ resistance and capacitance). The columns come from these runs:
      - at least 1.755
      - 1.7918
      - 1.7919
-     - 1.7946
+     - 1.7930
      - V
      - met
    * - highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch
      - at most 1.845
      - 1.8024
      - 1.8025
-     - 1.8005
+     - 1.8033
      - V
      - met
    * - VOUT at the lowest code, below the mid code
@@ -164,21 +165,21 @@ resistance and capacitance). The columns come from these runs:
      - at most 50
      - 26.662
      - 26.485
-     - 26.81
+     - 27.80
      - mV
      - met
    * - VOUT at 10 mA, 500 us after the wake-up step (five tail time constants)
      - at least 1.755, at most 1.845
      - 1.8003
      - 1.8003
-     - 1.8003
+     - 1.8032
      - V
      - met
    * - VOUT at 10 mA, 500 us after the wake-up step (five tail time constants)
      - at least 1.755, at most 1.845
      - 1.7946
      - 1.7946
-     - 1.7946
+     - 1.7930
      - V
      - met
    * - regulator loop, broken where every feedback path passes
@@ -367,9 +368,16 @@ resistance and capacitance). The columns come from these runs:
      - at most 50
      - 
      - 25.09
-     - 25.43
+     - 26.98
      - mV
      - met, model fitted on extracted cells
+   * - model's largest VOUT excursion, sign included, against the transistors' when VIN steps from 3.6 to 3.0 V in 1 us at 10 mA (100 nF, ESR 0.1 ohm)
+     - at most 20
+     - 
+     - 
+     - 7.28
+     - %
+     - met, model against extracted (``model`` bench, runs under Model)
    * - known outputs after reset in Icarus that are not trim 0000 with done low
      - at most 0
      - 0
@@ -527,54 +535,122 @@ Model
 
 ``model/bitreg.va`` is a Verilog-A model of the whole regulator, compiled by
 OpenVAF. It has the same pins as the transistor netlist and reads the trim
-pins. Its equations are:
+pins. Its parts are:
 
 - reference: VREF times a smooth step of VIN at ``vin_on``, through one pole
-  ``tau_ref``, then the soft start ``tau_ss``;
+  ``tau_ref``. VREF moves with the supply by ``vref_vin``·(VIN −
+  ``vin_fit``), where ``vin_fit`` is the supply of the fit, and by a kick
+  τ·s/(1 + s·``tau_vref_pole``) of VIN, with τ = ``tau_vref_fall`` while
+  VIN falls and ``tau_vref_rise`` while it rises (both negative, so VREF
+  moves against the supply edge);
+- soft start: one pole ``tau_ss`` from VREF to ss, with a share ``ss_vin``
+  of a VIN step that reaches ss at once;
 - OTA: ``isat·tanh(gm·v/isat)`` of the input difference after one pole
   ``f_ea``, with the sink and source currents fading as ea nears ground
-  (``ea_low``) or VIN (``ea_high``), an output conductance about its
-  balance level, ``cea`` at ea, and Rz in series with Cc to VIN;
-- follower: a bias source from VIN, and a pull-down with the interpolated
-  weak-to-strong inversion law ``ispec·ln²(1 + exp((vsg - vt)/(2nφt)))``,
-  with ``cpg`` at the pass gate;
+  (``ea_low``) or VIN (``ea_high``). The output conductance is split into
+  ``go_vss`` to VSS and ``go_vin`` to VIN, which balance at ea = ``ea_mid``
+  with VIN at ``vin_fit``, and the capacitance at ea into ``cea_vss`` and
+  ``cea_vin``. Rz is in series with Cc to VIN;
+- follower: a bias source from VIN (``ibias_sf`` and ``go_sf``), and a
+  pull-down with the interpolated weak-to-strong inversion law
+  ``ispec·ln²(1 + exp((vd − vt)/(2nφt)))`` of the drive vd = V(pg) − V(ea)
+  + ``sigma_sf``·(V(pg) − ``pg_fit``), where ``sigma_sf`` stands for its
+  drain conductance. The pass gate has ``cpg_vin`` to VIN and ``cpg_vss`` to
+  VSS;
 - pass array: the same law from VIN to VOUT with channel-length modulation,
   sourcing only;
 - divider: VOUT/fb = ``ratio·(1 + step·code)`` and a resistance ``rdiv``.
 
-The ``model`` bench of the sign-off fits every parameter but the trim
-pins' threshold at the corner from block simulations (``benches/model_fit.py``): the opened core with ea and
-pg held by sources gives the OTA's transfer, output range, admittance
-(Rz, Cc, C at ea) and transconductance pole, the follower's and the pass
-array's current laws and the capacitance at the pass gate; the divider gives
-its ratios; the reference's start-up gives its delay, and the power-on
-block after hold gives the soft start. It then runs the model
-and the transistors on the wake-up step and compares the undershoots.
+The VSS parts of the OTA's conductance and capacitance are negative at every
+corner, because the current that the OTA sinks from ea falls by about 25 nA
+for each volt that VIN, ea and pg rise together. Only their sums with the VIN parts, which
+ea sees with VIN held, must be positive.
 
-=================================  =======  =======  =======
-Parameter                          tt       ss_cold  ff_hot
-=================================  =======  =======  =======
-OTA transconductance (µS)          71.92    52.42    92.69
-OTA saturated current (µA)         7.22     4.257    10.95
-OTA transconductance pole (MHz)    8.147    6.916    9.264
-Rz (kΩ)                            234.8    251.2    214
-Cc (pF)                            261.7    292.7    232.5
-capacitance at ea (fF)             136.3    135.6    137.5
-follower bias (µA)                 54.77    40.53    69.12
-follower transconductance (mS)     0.7441   0.7223   0.7755
-capacitance at the pass gate (pF)  7.504    7.304    7.691
-pass array threshold (V)           0.972    1.124    0.834
-pass array slope factor            1.79     1.8      1.79
-VREF (V)                           1.224    1.22     1.224
-undershoot, model (mV)             23.22    25.43    22.35
-undershoot, transistors (mV)       24.29    26.48    23.46
-error (%)                          4.41     3.97     4.73
-=================================  =======  =======  =======
+The ``model`` bench of the sign-off fits every parameter but the trim pins'
+threshold at the corner from block simulations (``benches/model_fit.py``):
 
-The figures are those of the ``model`` bench in the CI run, fitted on the
-extracted drawn cells. The undershoots are on the wake-up step with 100 nF,
-0.3 Ω ESR and 1 nH. Fitted on the schematic the error is 5.2 to 5.5%
-(``make schematic-column``).
+- The opened core, with ea, pg and VOUT held by sources, gives the OTA's
+  transfer, output range and transconductance pole, and the follower's and
+  the pass array's current laws. Its admittances with ea, pg and VIN driven
+  in turn are combined so that pg follows ea through the follower as built.
+  From them come Rz, Cc, the conductances and capacitances of ea to VIN and
+  VSS, the follower's drain conductance and the capacitances at the pass
+  gate. C at ea is taken between 1 and 3 MHz, around the ea pole.
+- The reference, loaded by the opened core, gives VREF and the bias currents
+  at the operating point, and the slope and pole of VREF against VIN from an
+  AC run. The reference alone, with VIN stepping 0.6 V down and back up in
+  1 µs, gives the kick on each edge as the area of VREF's excursion over the
+  step. The kick is taken from this transient because at 0.6 V/µs it
+  is up to 19% smaller on a falling edge than the AC run gives (at ss_cold).
+- The power-on block gives the soft start after hold and, with VREF held,
+  the share of VIN that reaches ss. The divider gives its ratios, and the
+  reference's start-up its delay.
+
+The bench then runs the model and the transistors on the wake-up step, on
+the line step (VIN from 3.6 to 3.0 V in 1 µs at 10 mA, 100 nF, 0.1 Ω ESR)
+and in an AC run of the supply rejection at 10 mA (100 nF, 0.1 Ω ESR), and
+compares them. The transistor runs start from a checked operating point.
+
+=======================================  =======  =======  =======
+Parameter or figure                      tt       ss_cold  ff_hot
+=======================================  =======  =======  =======
+OTA transconductance (µS)                72.04    49.83    98.07
+OTA saturated current (µA)               7.23     4.03     11.68
+OTA transconductance pole (MHz)          8.16     6.73     9.67
+Rz (kΩ)                                  234.9    251.3    214.1
+Cc (pF)                                  261.7    292.6    232.4
+C at ea, pg following (fF)               87.8     89.4     88.1
+C from ea to VIN (fF)                    100.7    99.1     102.1
+OTA conductance to VSS (nS)              -24.4    -29.6    -23.2
+OTA conductance to VIN (nS)              42.7     53.8     47.3
+follower bias (µA)                       54.9     38.3     74.0
+follower transconductance (mS)           0.730    0.670    0.823
+follower gain                            0.977    0.978    0.973
+follower drain term ``sigma_sf``         0.0198   0.0186   0.0214
+capacitance at the pass gate (pF)        7.50     7.30     7.69
+of which to VIN (pF)                     5.55     5.39     5.69
+pass array threshold (V)                 0.972    1.124    0.834
+pass array slope factor                  1.79     1.80     1.79
+VREF (V)                                 1.224    1.219    1.226
+VREF against VIN (mV/V)                  0.273    0.251    0.327
+kick, AC run (ns)                        -161     -247     -109
+kick, falling VIN (ns)                   -148     -199     -108
+kick, rising VIN (ns)                    -170     -270     -116
+kick pole (ns)                           550      724      427
+share of VIN on ss (%)                   0.189    0.184    0.200
+undershoot, model (mV)                   23.33    26.98    21.36
+undershoot, transistors (mV)             24.24    27.87    22.19
+undershoot error (%)                     3.75     3.19     3.74
+line-step rise, model (mV)               10.15    11.32    8.91
+line-step rise, transistors (mV)         10.57    11.60    9.61
+dip after the rise, model (mV)           0.86     0.89     0.89
+dip after the rise, transistors (mV)     1.19     1.38     1.17
+line-step error (%)                      3.97     2.41     7.28
+rejection at 100 Hz, model (dB)          82.1     66.6     76.5
+rejection at 100 Hz, transistors (dB)    91.4     75.4     76.0
+rejection at 10 kHz, model (dB)          39.9     36.7     43.0
+rejection at 10 kHz, transistors (dB)    40.2     36.7     43.6
+rejection at 1 MHz, model (dB)           40.9     40.1     41.0
+rejection at 1 MHz, transistors (dB)     33.7     33.2     34.1
+=======================================  =======  =======  =======
+
+The figures are from ``signoff sim signoff/bitreg.toml model --corner C``,
+one run at each corner, fitted on the extracted drawn cells. The
+undershoots are on the wake-up step with 100 nF, 0.3 Ω ESR and 1 nH. The
+line-step error is that of the largest excursion, sign included, and is
+held to 20% by the project's own row ``model_line_step``.
+
+C at ea with pg following is 88 to 89 fF at every corner, over the 80 fF
+budget of the design, so the ea pole 1/(2π·Rz·C) is 7.1 MHz at ss_cold. With
+pg held by a source the follower's gate-source capacitance would count as
+well and give about 150 fF. The model's line-step rise is within 7.3% of the
+transistors' and its rejection at 10 kHz within 0.7 dB at every corner. It
+does not follow the reference's resonance near 1 MHz, so its rejection there
+is about 7 dB higher than the transistors'. At 100 Hz the rejection is the
+difference of two terms of about 0.3 mV/V at the OTA's input (VREF's slope
+and the OTA's output current against VIN), so a small error in either moves
+it by up to 9 dB. After the rise the model dips 0.9 mV where the transistors
+dip 1.2 to 1.4 mV.
 
 Longer records on the model (load-step trains at 1 and 10 kHz and line
 steps) are in ``doc/model_records.rst``.

@@ -42,8 +42,8 @@ only) and the other cells are schematics. The schematic column is from
 schematic (the model's two rows from a later run of the `model` bench alone
 with `--schematic`). The model column is `make model-column`, the Verilog-A model
 with its parameters fitted at each corner on the extracted cells, for the
-rows that the model describes (it has no hold, clamp or replica preset, no
-supply dependence of its reference and no bias currents). Each value is the worst
+rows that the model describes (it has no hold, clamp or replica preset and no
+bias currents, and the study runs no line, loop or rejection rows). Each value is the worst
 over the tt, ss_cold and ff_hot corners and the row's own sweeps. The
 reference's own rows simulate the reference alone, which has no drawn cell,
 so they have one column, and the logic's rows have no schematic. The
@@ -52,16 +52,16 @@ datasheet, `doc/datasheet.rst`, gives the same table with the conditions.
 
 | Row | Limit | Extracted core | Schematic | Model | Unit | Where (extracted) | Status |
 |---|---|---|---|---|---|---|---|
-| lowest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at least 1.755 | 1.7918 | 1.7919 | 1.7946 | V | ss_cold temp=85 | met |
-| highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at most 1.845 | 1.8024 | 1.8025 | 1.8005 | V | ff_hot temp=27 | met |
+| lowest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at least 1.755 | 1.7918 | 1.7919 | 1.7930 | V | ss_cold temp=85 | met |
+| highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch | at most 1.845 | 1.8024 | 1.8025 | 1.8033 | V | ff_hot temp=27 | met |
 | VOUT at the lowest code, below the mid code | at least 4 | 4.8897 | 4.9094 | 4.905 | % | ss_cold | met |
 | VOUT at the highest code, above the mid code | at least 4 | 4.2846 | 4.2848 | 4.292 | % | ss_cold | met |
 | smallest step between adjacent codes, signed in code order | at least 0.3 | 0.59283 | 0.61068 | 0.6129 | % | ss_cold | met |
 | largest step between adjacent codes | at most 0.8 | 0.61504 | 0.61502 | 0.6144 | % | ff_hot | met |
 | 1 when every step raises VOUT | at least 1 | 1 | 1 | 1 |  | tt | met |
-| VOUT settled at 0.1 mA minus its minimum after the step, 100 nF | at most 50 | 26.662 | 26.485 | 26.81 | mV | ss_cold esr=0 | met |
-| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.8003 | 1.8003 | 1.8003 | V | tt | met |
-| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.7946 | 1.7946 | 1.7946 | V | ss_cold | met |
+| VOUT settled at 0.1 mA minus its minimum after the step, 100 nF | at most 50 | 26.662 | 26.485 | 27.80 | mV | ss_cold esr=0 | met |
+| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.8003 | 1.8003 | 1.8032 | V | tt | met |
+| VOUT at 10 mA, 500 us after the wake-up step (five tail time constants) | at least 1.755, at most 1.845 | 1.7946 | 1.7946 | 1.7930 | V | ss_cold | met |
 | regulator loop, broken where every feedback path passes | at least 50 | 55.944 | 54.967 | – | deg | ff_hot cout=1u esr=0 iload=0.1m | met |
 | magnitude of the VOUT change over VIN from 3.0 to 3.6 V at 10 mA | at most 5 | 0.4 | 0.35 | – | mV/V | ss_cold temp=85 | met |
 | time from the start of the ramp after which VOUT stays within 1% of the deck's own operating point at the final supply and load | at most 100 | 69.667 | 69.362 | – | us | ss_cold cout=1u iload=10m | met |
@@ -88,7 +88,8 @@ datasheet, `doc/datasheet.rst`, gives the same table with the conditions.
 | 1 when the clamp comparator releases the clamp, in every sample of the fixed-seed mismatch run | at least 1 | 1 | 1 | – |  | tt cout=1u iload=10m sample 1 | met |
 | hold at the end of power-on, in every sample of the fixed-seed mismatch run | at least -0.1, at most 0.4 | -4.7932e-06 | -1.1253e-06 | – | V | tt cout=1u iload=10m sample 5 | met |
 | power-on settling time, in every sample of the fixed-seed mismatch run | at most 100 | 53.657 | 54.806 | – | us | tt cout=1u iload=10m sample 2 | met |
-| undershoot of the Verilog-A model on the wake-up step (100 nF, ESR 0.3 ohm), with parameters fitted at the corner | at most 50 |  | 25.09 | 25.43 | mV | ss_cold | met, model fitted on extracted cells |
+| undershoot of the Verilog-A model on the wake-up step (100 nF, ESR 0.3 ohm), with parameters fitted at the corner | at most 50 |  | 25.09 | 26.98 | mV | ss_cold | met, model fitted on extracted cells |
+| model's largest VOUT excursion, sign included, against the transistors' when VIN steps from 3.6 to 3.0 V in 1 us at 10 mA (100 nF, ESR 0.1 ohm) | at most 20 |  |  | 7.28 | % | ff_hot | met, model against extracted (`model` bench at each corner, bitreg datasheet, Model) |
 | known outputs after reset in Icarus that are not trim 0000 with done low | at most 0 | 0 | – | – |  | tt | met, logic |
 
 Margins: the phase margin is 55.9 degrees at the worst signed-off case
