@@ -448,3 +448,68 @@ DC sweeps left the working state
    source of a res_xhigh_po, an error that voids the run. The load and trim
    curves use one checked operating point a point, and the line curve a
    transient staircase.
+
+Model supply paths
+------------------
+
+Figures in this section come from ``signoff sim signoff/bitreg.toml model``
+at the corner named, with the drawn cells extracted, unless another run is
+named.
+
+Line step of the wrong sign
+   When VIN fell from 3.6 to 3.0 V in 1 us at 10 mA and 100 nF, the
+   transistors rose 10.6 mV and then dipped 1.2 mV, while the model only
+   dipped 2.8 mV. The model had no path from VIN but the pass array's and the
+   follower's. In the transistors vref moves against VIN as -jw·160 ns from
+   1 kHz to 100 kHz (AC run of the reference with the opened core as its
+   load, tt), so the falling ramp kicks vref up by about 93 mV, and the soft
+   start turns the kick into 9 mV on ss. The model now carries vref's slope
+   and kick, the share of VIN that reaches ss directly and the OTA's output
+   conductance and capacitance split between VIN and VSS, all fitted from
+   block runs.
+
+Capacitance at ea with the follower held
+   With pg held by a source the follower's gate-source capacitance counted
+   as capacitance to ground, 152 fF at 1 MHz against 88 fF with pg following
+   ea (tt). The fit now drives ea, pg and VIN in turn with the other two
+   held and combines the three runs so that pg follows ea as the follower
+   built would make it (gain 0.977 at tt), and takes C at ea over 1 to
+   3 MHz instead of at 1 GHz, where the follower no longer follows. The
+   effective C at ea is 88 to 89 fF at the three corners, over its 80 fF
+   budget.
+
+Kick on a falling supply smaller than the small signal
+   With the kick taken from the AC run (-247 ns at ss_cold) the model rose
+   16.1 mV against 11.6 mV on the transistors (39%). A transient of the
+   reference alone with VIN stepping 0.6 V down and back in 1 us shows an
+   area of -191 ns on the falling edge and -271 ns on the rising one,
+   because a kick of 150 mV is no longer small for the reference's op-amp.
+   The model takes the kick from that transient, one value for each
+   direction of the supply, and the pole from the AC run. The error at
+   ss_cold fell to 8.9%.
+
+False operating point in the reference step deck
+   At ff_hot the step deck started from vref = 5.03 V with gmin at 1e-10 S,
+   the value that had served the opened core. The deck now tries each gmin
+   in turn until vref and hold start in the working state.
+
+Slow dip missing after the line step
+   The model dipped 0.2 to 0.4 mV after its rise where the transistors dip
+   1.2 to 1.4 mV. The follower's law had been fitted with pg swept against a
+   held ea, so its drain conductance counted as transconductance and the
+   model's follower gain was 0.998 against 0.977, and at ss_cold ea moved
+   15 mV too little against VIN after the step. The drain conductance is now read
+   from the held runs (gds/gm of 0.020 at tt) and enters the law as a shift
+   of the gate drive with pg, and the law is fitted again on the shifted
+   drive. The dip at tt became 0.86 mV against 1.19 mV.
+
+Bench time
+   The transistor step started with a 10 us power-on ramp and waited 390 us,
+   and it set breakpoints every 25 ns for 30 us after the edge. The
+   breakpoints took 30 s of its 40 s and moved the undershoot by 3 uV
+   (24.270 against 24.273 mV at tt, direct ngspice runs of the deck). The transistor
+   runs now start from the checked operating point of the psrr bench, with
+   no breakpoints. The OTA transfer sweep of 121 points took 19 s, and the
+   saturated output sweeps 30 s at ff_hot, because saturated points converge
+   slowly. The transfer is now swept at 5 mV steps near zero and 30 mV
+   steps beyond, and the saturated output sweeps at 0.1 V steps.
