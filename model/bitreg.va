@@ -100,10 +100,14 @@ module bitreg_model(vin, vout, vss, trim0, trim1, trim2, trim3);
         on = 0.5 * (1 + tanh((V(vin, vss) - vin_on) / 0.1));
         I(ref, vss) <+ V(ref, vss) - vref * on;
         I(ref, vss) <+ ddt(tau_ref * V(ref, vss));
+
+        // supply paths into ss; the kick's time constant moves between its
+        // falling and rising values over 10 mV of the high-passed supply
         I(lp, vss) <+ V(lp, vss) - V(vin, vss);
         I(lp, vss) <+ ddt(tau_vref_pole * V(lp, vss));
         kick = V(vin, vss) - V(lp, vss);
-        tau_kick = 0.5 * (tau_vref_rise + tau_vref_fall) + 0.5 * (tau_vref_rise - tau_vref_fall) * tanh(kick / 0.01);
+        tau_kick = 0.5 * (tau_vref_rise + tau_vref_fall)
+                 + 0.5 * (tau_vref_rise - tau_vref_fall) * tanh(kick / 0.01);
         line = on * (vref_vin * (V(vin, vss) - vin_fit) + tau_kick / tau_vref_pole * kick);
         I(ss, vss) <+ V(ss, vss) - V(ref, vss) - line;
         I(ss, vss) <+ ddt(tau_ss * (V(ss, vss) - ss_vin * V(vin, vss)));
