@@ -512,4 +512,7 @@ Bench time
    no breakpoints. The OTA transfer sweep of 121 points took 19 s, and the
    saturated output sweeps 30 s at ff_hot, because saturated points converge
    slowly. The transfer is now swept at 5 mV steps near zero and 30 mV
-   steps beyond, and the saturated output sweeps at 0.1 V steps.
+   steps beyond, and the saturated output sweeps at 0.1 V steps. With the
+   line step and the rejection added, the bench's command takes 44, 45 and
+   49 s at tt, ss_cold and ff_hot against 84, 78 and 94 s before, both
+   measured with ``signoff sim ... -j 2`` on the same machine.
