@@ -45,7 +45,8 @@ M3 from the review of the plan as revised after it.
        fall at cold, parasitic poles kept four times above crossover.
      - ``loop`` at every corner over load, capacitor and ESR (``pm_deg``,
        ``gm_db``); ``model`` at every corner prints the capacitance at ea
-       (``cea_ff``, 135 to 137 fF with error_amp extracted) and the
+       (``cea_ff``, 88 to 89 fF with pg following ea and error_amp
+       extracted, against its 80 fF budget) and the
        follower's transconductance at its bias (``gm_sf_ms``), both taken
        from block simulations at the operating point before the wake-up step
    * - R4
