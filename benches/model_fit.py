@@ -526,7 +526,13 @@ def reference_steps(folder, values, gmin):
     """
     failure = None
     for trial in dict.fromkeys((gmin, "1e-10", "1e-9", "1e-12")):
-        run_ngspice("reference_line.sp", folder, {**values, "$GMIN": trial})
+        # the resistor model's power function can overflow on the way to a
+        # false state, which ends that run; the next gmin is tried then
+        try:
+            run_ngspice("reference_line.sp", folder, {**values, "$GMIN": trial})
+        except MeasureError as error:
+            failure = str(error)
+            continue
         time, steps = read_columns(os.path.join(folder, "reference_line.txt"), ["v(vin)", "v(vref)", "v(hold)"])
         if 1.1 < steps["v(vref)"][0] < 1.35 and steps["v(hold)"][0] < 0.4:
             return fit_reference_steps(time, steps["v(vin)"], steps["v(vref)"], steps["v(hold)"])
