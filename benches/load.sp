@@ -20,8 +20,9 @@ resr pad cap {max(esr, 1u)}
 cout cap 0 {cout}
 
 * load current in amps on vset; it falls away below about 0.2 V, as the core's does
-vset setting 0 pwl(0 0 400u 0 400.1u 0.1m 700u 0.1m 700.1u 0.3m 1000u 0.3m 1000.1u 1m
-+ 1300u 1m 1300.1u 3m 1600u 3m 1600.1u 10m)
+* the 0.1 mA plateau is 600 us long, because the loop leaves no load slowly
+vset setting 0 pwl(0 0 400u 0 400.1u 0.1m 1000u 0.1m 1000.1u 0.3m 1300u 0.3m 1300.1u 1m
++ 1600u 1m 1600.1u 3m 1900u 3m 1900.1u 10m)
 bload vout 0 i = v(setting) * tanh(max(v(vout), 0) / 0.1)
 
 .control
@@ -31,20 +32,20 @@ save v(vout) v(vin) v(xdut.xcore.ea) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_
 * steps; trapezoidal steps of 1 us ring at light load, and 2 us let
 * power-on land res_xhigh_po in a false state of several volts at ff_hot
 option method=gear
-tran 100n 1900u 0 1u
+tran 100n 2200u 0 1u
 
 * each plateau is read over its last 20 us, and its drift against 20 us
 * taken 40 us earlier
 meas tran vout_0 avg v(vout) from=380u to=400u
-meas tran vout_1 avg v(vout) from=680u to=700u
-meas tran vout_2 avg v(vout) from=980u to=1000u
-meas tran vout_3 avg v(vout) from=1280u to=1300u
-meas tran vout_4 avg v(vout) from=1580u to=1600u
-meas tran vout_5 avg v(vout) from=1880u to=1900u
-meas tran early_1 avg v(vout) from=640u to=660u
-meas tran early_5 avg v(vout) from=1840u to=1860u
+meas tran vout_1 avg v(vout) from=980u to=1000u
+meas tran vout_2 avg v(vout) from=1280u to=1300u
+meas tran vout_3 avg v(vout) from=1580u to=1600u
+meas tran vout_4 avg v(vout) from=1880u to=1900u
+meas tran vout_5 avg v(vout) from=2180u to=2200u
+meas tran early_1 avg v(vout) from=940u to=960u
+meas tran early_5 avg v(vout) from=2140u to=2160u
 meas tran ea_0 avg v(xdut.xcore.ea) from=380u to=400u
-meas tran ea_5 avg v(xdut.xcore.ea) from=1880u to=1900u
+meas tran ea_5 avg v(xdut.xcore.ea) from=2180u to=2200u
 meas tran vin_0 avg v(vin) from=380u to=400u
 meas tran vref_0 avg v(xdut.xcore.vref) from=380u to=400u
 meas tran clamp_0 avg v(xdut.xcore.xpon.clamp_on) from=380u to=400u

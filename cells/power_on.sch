@@ -12,7 +12,6 @@ C {devices/iopin.sym} -300 -200 0 0 {name=p5 lab=ss}
 C {devices/iopin.sym} -300 -180 0 0 {name=p6 lab=rc}
 C {devices/iopin.sym} -300 -160 0 0 {name=p7 lab=ibias}
 C {devices/iopin.sym} -300 -140 0 0 {name=p8 lab=hold}
-C {devices/iopin.sym} -300 -120 0 0 {name=p9 lab=ea}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=R2
 W=0.35
 L=634
@@ -762,22 +761,3 @@ C {devices/lab_pin.sym} 1220 2430 0 0 {name=p705 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=p706 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1220 2400 0 1 {name=p707 sig_type=std_logic lab=vss}
 T {preset offset: about 0.5 uA from the replica bias while the clamp is on, so ss sits some 30 mV under fb and ea starts high at release} 1160 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2400 0 0 {name=M65
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 2370 0 0 {name=p708 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1420 2430 0 0 {name=p709 sig_type=std_logic lab=ea}
-C {devices/lab_pin.sym} 1380 2400 0 0 {name=p710 sig_type=std_logic lab=holdb}
-C {devices/lab_pin.sym} 1420 2400 0 1 {name=p711 sig_type=std_logic lab=vin}
-T {ea pull-up in hold, about 8 uA through Rz to the clamped rc: ea starts near VIN at release, so the follower takes pg over without turning the pass array on} 1360 2450 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ xcore VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 pg_drive pg bitreg_core
 xref VIN VSS vref ibias_ea ibias_buf hold_core vref bias_gate bias_gate reference  $ bandgap, bias sinks, core settled
 xmon VIN VSS vref ibias_ea hold_core hold brownout                 $ vin detector and the hold latch
 xea VIN VSS ss fb ea ibias_ea rc error_amp                          $ ota with rz-cc network
-xpon VIN VSS vref fb ss rc ibias_ea hold ea power_on                $ soft start, replica preset, clamp
+xpon VIN VSS vref fb ss rc ibias_ea hold power_on                   $ soft start, replica preset, clamp
 xbuf VIN VSS ea pg_drive ibias_buf hold gate_buffer                 $ pmos follower driving the pass gate
 xpass VIN pg VOUT VSS pass_array                                    $ 7,000 um of pass fingers
 xdiv VOUT VSS fb TRIM0 TRIM1 TRIM2 TRIM3 trim_divider               $ 16-tap feedback divider

@@ -8,7 +8,7 @@ vsupply vin 0 {vdd}
 vvref vref 0 $VREF
 vhold hold 0 pwl(0 {vdd} 5u {vdd} 5.1u 0)
 xea vin 0 ss fb ea ibias_ea rc error_amp
-xpon vin 0 vref fb ss rc ibias_ea hold ea power_on
+xpon vin 0 vref fb ss rc ibias_ea hold power_on
 isink_ea ibias_ea 0 $SINK_EA
 vfb fb ss 0
 rea ea 0 1meg

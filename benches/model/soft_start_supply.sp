@@ -9,7 +9,7 @@ vvref vref 0 $VREF
 vfb fb 0 $VREF
 vhold hold 0 0
 xea vin 0 ss fb ea ibias_ea rc error_amp
-xpon vin 0 vref fb ss rc ibias_ea hold ea power_on
+xpon vin 0 vref fb ss rc ibias_ea hold power_on
 isink_ea ibias_ea 0 $SINK_EA
 rea ea 0 1meg
 cw_vref vref 0 20f
