@@ -27,7 +27,10 @@ save v(vout) v(xdut.xcore.vref) v(xdut.xcore.xpon.clamp_on)
 * steps; trapezoidal steps of 1 us ring at light load, and 2 us let
 * power-on land res_xhigh_po in a false state of several volts at ff_hot
 option method=gear
-tran 100n 400u 0 1u
+* VIN starts at 0 V, so every node starts at 0 V; the operating point at
+* time zero is skipped because some samples overflowed res_xhigh_po's power
+* function in it
+tran 100n 400u 0 1u uic
 meas tran vout_mid avg v(vout) from=340u to=350u
 meas tran vout_end avg v(vout) from=390u to=400u
 meas tran vref_end avg v(xdut.xcore.vref) from=390u to=400u

@@ -38,9 +38,8 @@ let rc_final = v(xdut.xcore.rc)
 echo "vout_op = $&vout_final"
 echo "rc_op = $&rc_final"
 let vref_final = v(xdut.xcore.vref)
-let ramp_time = ramp
 if $op_ok
-  print vout_final rc_final vref_final ramp_time > startup_op.txt
+  print vout_final rc_final vref_final > startup_op.txt
 else
   echo "error: no valid operating point at the final supply"
 end

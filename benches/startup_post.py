@@ -34,7 +34,7 @@ def read_operating_point(path):
                 values[parts[0].strip()] = float(parts[1])
             except ValueError:
                 raise waveform.MeasureError(f"{path}:{number}: unparsed value") from None
-    for name in ("vout_final", "rc_final", "ramp_time"):
+    for name in ("vout_final", "rc_final"):
         if name not in values:
             raise waveform.MeasureError(f"{path}: no {name}")
     # a reference that found its zero-current state gives no target to settle to
@@ -57,7 +57,6 @@ def figures(time, data, operating_point):
     hold = data["v(xdut.xcore.hold)"]
     result = {
         "settle_us": 1e6 * waveform.settle_time(time, vout, vout_final, BAND * vout_final),
-        "settle_after_ramp_us": 1e6 * (waveform.settle_time(time, vout, vout_final, BAND * vout_final) - operating_point["ramp_time"]),
         "vout_peak": waveform.peak(vout),
         "vout_end": vout[-1],
         "vout_op": vout_final,

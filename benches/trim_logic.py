@@ -217,14 +217,28 @@ def model_params():
     return fit_from_environment()[0]
 
 
+def compiler():
+    """The iverilog of ngspice's own installation: d_cosim runs the compiled
+    logic on that installation's vvp runtime, which refuses another version's
+    output, and a distribution's older iverilog may come first on PATH."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MeasureError("ngspice not found")
+    beside = os.path.join(os.path.dirname(os.path.realpath(ngspice)), "iverilog")
+    if os.access(beside, os.X_OK):
+        return beside
+    found = shutil.which("iverilog")
+    if found is None:
+        raise MeasureError("iverilog not found")
+    return found
+
+
 def build(folder):
     """The logic for d_cosim; the model is the one that make model compiles."""
-    for tool in ("ngspice", "iverilog"):
-        if shutil.which(tool) is None:
-            raise MeasureError(f"{tool} not found")
+    iverilog = compiler()
     if not os.path.isfile(OSDI):
         raise MeasureError(f"{OSDI} is missing; run make model")
-    command = ["iverilog", "-g2012", "-o", os.path.join(folder, "trim_logic.vvp"), RTL, WRAPPER]
+    command = [iverilog, "-g2012", "-o", os.path.join(folder, "trim_logic.vvp"), RTL, WRAPPER]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:500]}")

@@ -54,7 +54,8 @@ and runs from VOUT.
 Port           Direction  Function
 =============  =========  =====================================================
 clk            input      core clock, 1 MHz
-rst_n          input      asynchronous reset, active low
+rst_n          input      reset, active low, asserted at once and released
+                          on the second clock edge after it rises
 start          input      a rising edge starts a search (synchronised)
 above          input      1 when VOUT is above the comparison threshold
                           (asynchronous, synchronised by two flip-flops)
@@ -90,7 +91,10 @@ resistance and capacitance). The columns come from these runs:
   landing (``.ci/run`` in a clean clone), with error_amp, gate_buffer and
   pass_array extracted from their layouts (capacitance only) and the other
   cells as schematics.
-- Schematic: ``make schematic-column``, every cell as a schematic.
+- Schematic: ``make schematic-column``, every cell as a schematic. Its
+  phase margin reads about 9° above the extracted one, because the
+  schematic's estimated wire loads cover only the routes between cells and
+  not the wiring inside the drawn cells.
 - Model: ``make model-column``, the Verilog-A model with its parameters
   fitted at each corner from block simulations of the extracted cells
   (``studies/model_column.py``). The model has no hold, clamp or replica
@@ -419,7 +423,7 @@ pass_array                    6,737          drawn, ``pass_array.area_um2``
 reference                     14,000         estimated from the device areas
 trim_divider                  4,000          estimated
 power_on                      6,000          estimated, most of it its two stacks
-trim search (99 cells)        1,296          placed design area, sky130hd flow
+trim search (99 cells)        3,300          footprint of the placed block, sky130hd flow
 total                         about 130,000
 ============================  =============  ====================================
 
@@ -489,7 +493,9 @@ earlier result both finish within the wait.
 Situation                                   End state
 ==========================================  ==================================
 rst_n low                                   trim 0000, done 0 at once; the
-                                            search is dropped
+                                            search is dropped, and the logic
+                                            leaves reset two clock edges
+                                            after rst_n rises
 normal search                               the code nearest the target,
                                             done 1, held until reset or the
                                             next start edge
@@ -498,7 +504,8 @@ target below the trim range                 1000, done 1
 ``above`` changes during a wait             ignored; only the value
                                             synchronised at the last cycle of
                                             the wait counts, so it must be
-                                            stable for two cycles before it
+                                            stable for two cycles before the
+                                            wait ends
 start held high after done                  no new search
 start edge during a search                  ignored
 ==========================================  ==================================
@@ -508,7 +515,11 @@ search in Icarus (ngspice's d_cosim) around the Verilog-A model fitted at tt,
 for untrimmed offsets of -4.0, -1.7, +0.2, +2.6 and +4.6%, both capacitors
 and both load ends, and for targets 6.5% beyond each end of the range.
 ``trim_reset`` resets the logic at power-up, in the middle of a search and
-after a search with unknown inputs, and counts unknown and wrong outputs.
+after a search with unknown inputs, and once with the release 10 ps after a
+clock edge, and counts unknown and wrong outputs. The flow bench runs the
+same test on the routed netlist with the kit's cell models (unit delay),
+where unknown inputs reach the state registers as they would not on the RTL;
+there each phase of unknown inputs is followed by a reset with known inputs.
 ``trim_flow`` takes it through the stock OpenROAD flow for sky130hd and
 times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate.
 
@@ -526,8 +537,8 @@ hold slack, ff_n40C_1v95, 5% derate     0.168       at least 0 ns
 ======================================  ==========  ============================
 
 The logic synthesises to 99 sky130_fd_sc_hd cells (1,056 µm² of
-cells) and is placed at 39% utilisation (1296 µm² of design
-area). It is constrained with its 1 MHz clock, so the setup slack is most of
+cells), placed at 39% utilisation in a block of about 3,300 µm², which is
+its footprint. It is constrained with its 1 MHz clock, so the setup slack is most of
 the 1,000 ns period.
 
 Model

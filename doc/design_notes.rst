@@ -825,3 +825,81 @@ Bench time
    line step and the rejection added, the bench's command takes 44, 45 and
    49 s at tt, ss_cold and ff_hot against 84, 78 and 94 s before, both
    measured with ``signoff sim ... -j 2`` on the same machine.
+
+Brown-out monitor and power-on
+------------------------------
+
+The brownout cell holds the regulator through a dip of VIN: a detector sets a
+latch whose output is hold, and the latch clears once VIN is good, a delay of
+about 10 us has run, the core current has settled (the reference's own
+settling detector, now hold_core) and a replica of the amplifier's input
+device on vref has headroom. Runs of ``brownout``, ``vin_detector``,
+``psrr`` and ``startup`` at tt, ss_cold and ff_hot on the schematic found the
+following on the way.
+
+- The detector's thresholds could not come from a dc sweep. Under the
+  simulator's hspice mode each dc point is solved afresh, so the down sweep
+  found the rising threshold again (2.5507 V both ways at tt). The bench
+  ramps VIN 3.6 V in 1 ms each way instead, slow against every node of the
+  detector.
+- Divider and load of the detector in res_xhigh_po overflowed the resistor
+  model's power function in the operating point of the psrr bench at ss_cold
+  and ff_hot. Both are res_high_po now (2,750 um in all), recentred for its
+  coefficient: falling 1.99 to 2.23 V, rising 2.32 to 2.58 V over the
+  corners, 2.60 V worst over 20 mismatch samples.
+- On recovery from a dip to 1.0 V the latch lost its state at ff_hot: VIN
+  rose 2.6 V/us, the set input let go at the rising threshold, and the
+  weakly held state node lagged VIN until the other side flipped. Hold fell
+  during the edge and VOUT went to 2.1 V. Small capacitors from state to VIN
+  and from stateb to VSS keep the latch set through the edge.
+- A strong latch pull-up on state (the first fix of that case) left the
+  operating point without convergence at ss_cold, as did gating the delay
+  node by the core and headroom conditions: every gmin and source stepping
+  failed, and the check read the last iterate (VOUT 0.56 V, clamp set).
+  The latch is weak and symmetric with the two capacitors, and the core and
+  headroom conditions gate the clear path in series instead of the delay.
+- A delay source of 0.5 um by 20 um left the delay node at 1.25 V in that
+  non-converged state; the source is 1 um by 4 um at a quarter of the bias,
+  with 3.2 pF of stacked MIM for about 10 us.
+- With a weak pull-down on hold (to slow its fall) hold was a high-impedance
+  node near the switches it drives: the tt operating point moved vref by 5 mV
+  and the psrr at 100 Hz fell from 91 to 49 dB. Hold is driven strongly both
+  ways.
+- At release with VOUT still near its level (the dip case) the follower took
+  pg from VIN down to ea plus its gate-source voltage, which turned the pass
+  array on for a few hundred ns: +250 mV at tt. ss is preset some 30 mV under
+  fb during hold (a 0.5 uA sink from the replica bias through the preset
+  switch), so the amplifier starts with ea up, and the kick fell to a few mV.
+- A pull-up of ea during hold removed the rest of the kick but made the
+  reference fall into its false state (vref 5 V, above VIN) at the release
+  at ff_hot in the trim and step benches; it was taken out. The brown-out
+  peak is 1.849 V at ss_cold without it.
+- The clamp latch of power_on came up set in some operating points once hold
+  could be asserted on the way; its pull-ups M33 and M36 are four times the
+  others, so with hold low it comes up released.
+
+Attempts on the open rows
+-------------------------
+
+Phase margin at the crossing of fast devices with high passives (fourth
+attempt, after the three recorded under Phase margin at a crossing). With the
+redrawn OTA wiring the crossing reads 47.4 degrees (``signoff sim
+studies/crossings.toml loop``, extracted core, 10 mA, 100 nF, ESR 0). A 2 um
+sense finger on pg whose current, mirrored into ibias_buf, raises the
+follower's bias with the load gave at least 53.2 degrees at all five
+crossings, but raised the undershoot from 24.3 to 29.1 mV at tt and 27.9 to
+34.3 mV at ss_cold, because the follower's gate-source voltage now moves with
+the load too, and the model, which has no such bias, missed the transistors'
+undershoot by 21.5% at ss_cold. A 0.8 pF filter on the sense node did not
+change the undershoot. It was taken out until the model carries a
+load-dependent follower bias.
+
+Supply rejection (first attempt). 2.3 MOhm of res_xhigh_po in series with the
+soft start's R2, bypassed until the backstop timer has run out, put the
+filter's corner near 1 kHz in operation: psrr 59.1, 54.4 and 60.1 dB at tt,
+ss_cold and ff_hot with 1 uF. The line step then no longer rose with vref's
+kick (the transistors dipped 1.6 mV instead of rising 10.6 mV), and the model,
+refitted with the slower filter, missed its line-step excursion by 30 to 56%,
+because its other supply paths carry the smaller step less well. It was
+taken out; the stretch row reads 36.6 dB at ss_cold (``psrr``, schematic of
+the leaves, drawn cells extracted).

@@ -262,3 +262,216 @@ M3 from the review of the plan as revised after it.
 C1 and C2 held for the plan. The clamp compares fb with vref rather than
 with the soft-start node, because a 97% tap of vref in res_xhigh_po, cut off
 by its switch, ran away in the operating point.
+
+Review of the second and third landings
+---------------------------------------
+
+The landings that drew the core and brought the model, the logic and the
+datasheet were read as netlists, layouts, extractions and waveforms and probed
+with short runs (N1 to N19). The revised plan (every leaf drawn, the macro,
+the project's own extracted netlist, the modes to come) was reviewed as P1 to
+P5, and the brown-out repair as B1 to B5. Figures below name their runs; CI
+is the clean-clone run of ``.ci/run`` whose bench times are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - The lock's ``xhigh`` took tc1 from the kit's source card, not from the
+       combined card that is simulated.
+     - The locked limits carry the loaded card's factors (0.9951, 1.1817,
+       0.8705); the porting note and the crossing corners use
+       tc1 = -1.47e-3 - 5e-7 rs.
+     - every row at every corner in CI; ``studies/crossings.toml`` factors
+   * - N2
+     - serious
+     - pass_array had no substrate tap and an n-well ring contacted only on
+       its centre line; with VIN below VOUT the drain junctions inject.
+     - A p+ ring on its own vss port and the n-well ring contacted on all
+       sides; ``reverse`` bench (3.3 V to 0 V in 10 us, 1 uF, 0.1 mA).
+     - LVS of pass_array with the vss port; ``reverse`` (peak current
+       returned into VIN, in the datasheet)
+   * - N3
+     - serious
+     - 12 of 14 NMOS tap rings in error_amp and Rz's ring reached vss only
+       through the substrate.
+     - Every tap ring dropped to its rail in metal.
+     - ``tests/test_layout_taps.py`` on every built GDS, with a ring with no
+       drop that must be reported
+   * - N4
+     - serious
+     - 350 separate pass fingers made every regulator bench about three times
+       slower.
+     - ``layout/extracted_netlist.py`` merges devices that share all four
+       nets and their size (the pass fingers only) and keeps every wiring
+       capacitance; signoff simulates it through the ``extracted`` key.
+     - pex check of each drawn cell; step at tt on both netlists (design
+       notes); bench times in the README
+   * - N5
+     - serious
+     - The OTA mirror nodes carried 64 to 93 fF of wiring.
+     - Loads under their input columns, local straps, trunks in the middle;
+       mirror nodes now 28 to 74 fF.
+     - ``error_amp.wiring_fF``; ``loop`` at every corner
+   * - N6
+     - serious
+     - 46.8 degrees at fast devices with high passives, 3.6 V, 85 C, 10 mA,
+       100 nF, ESR 0.
+     - Not met: after N5 the crossing reads 47.4 degrees; a load-sensed
+       follower bias reaches 53 degrees at every crossing but costs 6 mV of
+       undershoot and takes the model outside 20% (design notes).
+     - ``make crossings``; open item ``crossing_phase_margin``
+   * - N7
+     - serious
+     - Cc at 2.84 fF/um2 over its array.
+     - One stacked tile of 69 units of 30 um: 3.78 fF/um2 on the plates
+       alone, 3.83 with the kit's perimeter term; error_amp 73,283 um2.
+     - ``error_amp.area_um2``; README areas
+   * - N8
+     - serious
+     - psrr 37.1 dB at ss_cold with 1 uF.
+     - Not met: a larger filter resistor switched in after the timer gave 54
+       to 60 dB but moved the line step away from the model (design notes).
+     - ``psrr`` (``vref_psrr_db`` and ``ss_psrr_db`` beside ``psrr_db``);
+       open item ``psrr_stretch``
+   * - N9
+     - minor
+     - The quiescent current was averaged while VOUT still drifted 3.1 mV.
+     - iq from a checked operating point, averaged over 100 to 200 us, with
+       the drift computed beside it.
+     - own row ``iq_settled``; ``tests/test_iq_post.py`` with a drifting and
+       a falling waveform
+   * - N10
+     - serious
+     - The model fitted no path from VIN.
+     - vref against VIN with its kick per edge, the OTA's conductance and
+       capacitance split between VIN and VSS, the soft start against VIN.
+     - own row ``model_line_step``; the model bench's 10 kHz rejections
+   * - N11
+     - serious
+     - C at ea fitted with pg held by a source.
+     - pg follows ea at the follower's gain in the fit; ``cea_ff`` printed.
+     - ``model`` bench (``cea_ff``, ``cea_budget_pct``)
+   * - N12
+     - minor
+     - The schematic column's phase margin is about 9 degrees above the
+       extracted one.
+     - Said beside the column in the datasheet.
+     - reading
+   * - N13
+     - minor
+     - rst_n's removal was timed on an asynchronous reset with no
+       synchroniser.
+     - Reset synchroniser: asserted at once, released on the second clock
+       edge.
+     - ``trim_flow`` slacks; ``trim_reset`` with a release 10 ps after an
+       edge
+   * - N14
+     - minor
+     - The unknown-input phases of the reset test could not fail on the RTL.
+     - The flow bench runs the same test on the routed netlist with the
+       kit's cell models.
+     - own rows ``trim_reset_gate_unknown`` and ``trim_reset_gate_state``
+   * - N15
+     - minor
+     - README, datasheet footprint and the row on ``above`` were wrong or
+       unfinished.
+     - Texts corrected.
+     - reading
+   * - N16
+     - minor
+     - Cc's plate overlap may be counted twice.
+     - One extracted unit against the kit's model: it is counted twice
+       (95.2 fF of 2,533 fF a unit, 9.43 pF on Cc). The removal is in the
+       netlist script but signoff's pex check refuses the result.
+     - ``make mim-unit``; open item ``cc_plate_overlap`` (tool)
+   * - N17
+     - minor
+     - pip refused a distribution python3.
+     - ``.ci/run`` installs into ``build/venv`` and puts it first on PATH.
+     - ``.ci/run`` with /usr/bin first on PATH and an empty HOME
+   * - N18
+     - minor
+     - The reference loop bench loaded vref with 2 MOhm and 6 pF.
+     - The soft start as drawn (R2, C3 and C4) in the reference benches.
+     - ``reference_loop``, ``reference_start``, ``bias_loop``
+   * - N19
+     - serious
+     - A dip of VIN to 1.0 V for 20 us left hold released and VOUT at 2.19 V
+       on recovery.
+     - The brownout cell: a VIN detector (an NMOS near its zero-TC bias
+       against a divider of VIN, with hysteresis) sets a latch that drives
+       hold; the latch clears once VIN is good, a 10 us delay has run, the
+       core current has settled and a replica of the amplifier's input has
+       headroom. ss is preset to fb during hold.
+     - own rows ``brownout_hold``, ``brownout_peak``,
+       ``brownout_recovered``, ``vin_detector_falling``,
+       ``vin_detector_rising``, ``vin_detector_hysteresis`` and their
+       mismatch rows
+   * - P1
+     - serious
+     - Rows would be read on leaf extractions with hand estimates of the
+       routes.
+     - Belongs to the macro, not yet drawn.
+     - the macro's work; not covered yet
+   * - P2
+     - serious
+     - DC rows cannot show a capacitance-only extraction of the remaining
+       leaves.
+     - Belongs to the drawing of the reference, power_on and the divider.
+     - not covered yet
+   * - P3
+     - serious
+     - A current limit of 50 to 150 mA is too low.
+     - Belongs to the current limit, a mode not yet built.
+     - not covered yet
+   * - P4
+     - serious
+     - A sleep mode would re-run power-on at every wake.
+     - Belongs to the sleep mode, not yet built. Only the VIN detector sets
+       the hold latch now, which is the part the mode relies on.
+     - not covered yet
+   * - P5
+     - serious
+     - Area and CI estimates disagreed with the measured ones.
+     - Cc redrawn as one tile (N7); CI measured per bench.
+     - README areas and bench times
+   * - B1
+     - serious
+     - A caught dip that leaves VOUT charged restarted the soft start from
+       zero.
+     - ss preset to fb during hold, some 30 mV under it through a small sink,
+       so the soft start restarts from VOUT's level.
+     - ``brownout`` (dip to 1.0 V); the dip sweep of the plan is not run
+   * - B2
+     - serious
+     - The detector released on the recovery edge before the reference had
+       restarted.
+     - The latch clears only with VIN good for 10 us, the core settled and
+       the amplifier's headroom replica satisfied.
+     - ``brownout`` at every corner
+   * - B3
+     - serious
+     - On a 1 ms ramp hold could release before the amplifier had headroom.
+     - The same release conditions.
+     - own rows ``startup_slow_ramp_peak`` and ``startup_slow_ramp_settle``
+       at tt and ff_hot
+   * - B4
+     - serious
+     - Fast VIN edges can drive the pass fully on.
+     - Belongs to the overvoltage path, a mode not yet built.
+     - not covered yet
+   * - B5
+     - serious
+     - Brown-out rows at every depth, duration, capacitor and load would
+       cost 135 to 230 CPU-minutes.
+     - One transient per corner on the deciding case in CI, thresholds from
+       slow ramps of the detector alone.
+     - bench times in the README; the sweep outside CI is not built yet

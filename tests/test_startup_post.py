@@ -26,21 +26,12 @@ def test_known_power_on():
     figures = printed(result.stdout)
     # last exit from 1.800 V +- 18 mV is the fall through 1.818 V between 60 and 70 us
     assert figures["settle_us"] == pytest.approx(66.0, abs=0.01)
-    # the case's ramp is 10 us
-    assert figures["settle_after_ramp_us"] == pytest.approx(56.0, abs=0.01)
     assert figures["vout_peak"] == pytest.approx(1.85)
     assert figures["hold_release_us"] == pytest.approx(12.0)
     assert figures["rc_end_error_mv"] == pytest.approx(10.0)
     assert figures["clamp_on_end_v"] == pytest.approx(0.0)
     assert figures["clamp_release_us"] == pytest.approx(40.0)
     assert figures["clamp_by_comparator"] == 1
-
-
-def test_missing_ramp_time_fails():
-    result = run("startup_no_ramp")
-    assert result.returncode != 0
-    assert "ramp_time" in result.stderr + result.stdout
-    assert "settle_us" not in result.stdout
 
 
 def test_garbled_waveform_fails():
@@ -72,7 +63,7 @@ def test_hold_that_never_falls_fails():
     data = {name: [1.8, 1.8, 1.8] for name in startup_post.COLUMNS}
     data["v(xdut.xcore.hold)"] = [0.0, 3.0, 3.3]
     with pytest.raises(waveform.MeasureError):
-        startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.7, "ramp_time": 10e-6})
+        startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.7})
 
 
 def clamp_case(trip_at_release):
@@ -86,14 +77,14 @@ def clamp_case(trip_at_release):
 
 def test_clamp_released_by_comparator():
     time, data = clamp_case(3.0)
-    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8, "ramp_time": 10e-6})
+    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
     assert result["clamp_release_us"] == pytest.approx(30.0)
     assert result["clamp_by_comparator"] == 1
 
 
 def test_clamp_released_by_timer():
     time, data = clamp_case(0.0)
-    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8, "ramp_time": 10e-6})
+    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
     assert result["clamp_release_us"] == pytest.approx(30.0)
     assert result["clamp_by_comparator"] == 0
 
@@ -102,7 +93,7 @@ def test_clamp_that_never_falls_fails():
     time, data = clamp_case(3.0)
     data["v(xdut.xcore.xpon.clamp_on)"] = [3.0] * 5
     with pytest.raises(waveform.MeasureError):
-        startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8, "ramp_time": 10e-6})
+        startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
 
 
 def test_clamp_glitch_before_hold_is_ignored():
@@ -111,7 +102,7 @@ def test_clamp_glitch_before_hold_is_ignored():
     data["v(xdut.xcore.hold)"] = [1.0, 3.0, 3.0, 0.0, 0.0, 0.0]
     data["v(xdut.xcore.xpon.clamp_on)"] = [1.0, 0.0, 3.0, 3.0, 0.0, 0.0]
     data["v(xdut.xcore.xpon.trip)"] = [0.0, 0.0, 0.0, 0.0, 3.0, 3.0]
-    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8, "ramp_time": 10e-6})
+    result = startup_post.figures(time, data, {"vout_final": 1.8, "rc_final": 1.8})
     assert result["hold_release_us"] == pytest.approx(20.0)
     assert result["clamp_release_us"] == pytest.approx(30.0)
     assert result["clamp_by_comparator"] == 1
