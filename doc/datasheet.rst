@@ -6,9 +6,14 @@ a SKY130 microcontroller from its 3.0 to 3.6 V pin supply. An op-amp-forced
 bandgap sets a 1.224 V reference. A symmetrical OTA compares it with a tap of
 a 16-tap feedback divider and drives, through an Rz-Cc network returned to
 VIN, a PMOS source follower, which drives the gate of a 7,000 µm PMOS pass
-array. The pass array only sources current. A power-on block holds the loop
-until the reference has settled, soft-starts the reference input of the OTA
-and presets the Rz-Cc node to a replica of its operating point. Four static
+array. The pass array only sources current. A VIN monitor (the brownout
+cell) holds the loop through power-on and through any dip of VIN: a detector
+of VIN sets a latch, which clears only once VIN has been above its threshold
+for about 10 µs, the reference's core current has settled and a replica of
+the OTA's input has headroom. While held, a power-on block presets the
+reference input of the OTA to the feedback level and the Rz-Cc node to a
+replica of its operating point, and once released it soft-starts the
+reference input. Four static
 pins select the divider tap, and a small state machine in the core domain can
 search for the trim code from an external comparison.
 
@@ -26,11 +31,11 @@ at tt) that this undershoot stays under 27 mV at every corner (extracted,
      │ reference  │      │ error_amp    ├───►│ gate_buffer ├────►│ pass_array │
      │ bandgap,   │      └─▲────▲────▲──┘    └─────────────┘     └─┬──────────┘
      │ start-up,  │      fb│  ss│  rc│                               │
-     │ hold       │      ┌─┴────┴────┴──┐                            ├──► VOUT
-     └──────┬─────┘ vref,│ power_on     │ soft start, replica,       │
-            └───────────►│              │ clamp                      │
-                 hold,   └──────▲───────┘                            │
-                 bias           │ fb    ┌──────────────┐             │
+     │ settling   │      ┌─┴────┴────┴──┐                            ├──► VOUT
+     └──┬───┬─────┘ vref,│ power_on     │ soft start, replica,       │
+        │   └───────────►│              │ clamp                      │
+        │ ┌──────────┐   └──────▲───────┘                            │
+        └►│ brownout ├─► hold   │ fb    ┌──────────────┐             │
                                 └───────┤ trim_divider ├◄────────────┘
                          TRIM3:0 ──────►└──────────────┘
 
@@ -85,331 +90,415 @@ Each figure is the worst over the tt, ss_cold and ff_hot corners of the
 sign-off limits and the row's own conditions. The corners are tt (3.3 V,
 27 °C, typical devices and passives), ss_cold (3.0 V, -40 °C, slow devices,
 high resistance and capacitance) and ff_hot (3.6 V, 85 °C, fast devices, low
-resistance and capacitance). The columns come from these runs:
+resistance and capacitance). The figures are from ``signoff run
+signoff/bitreg.toml`` in the CI run of this landing (``.ci/run`` in a clean
+clone on 2026-12-25), with error_amp, gate_buffer and pass_array simulated
+from their own extracted netlists (capacitance only, pass fingers merged)
+and the other cells as schematics. The reference's own rows and the
+detector's thresholds simulate those cells alone. The logic's rows come from
+Icarus and the OpenROAD flow.
 
-- Extracted: ``signoff run signoff/bitreg.toml`` in the CI run of the
-  landing (``.ci/run`` in a clean clone), with error_amp, gate_buffer and
-  pass_array extracted from their layouts (capacitance only) and the other
-  cells as schematics.
-- Schematic: ``make schematic-column``, every cell as a schematic. Its
-  phase margin reads about 9° above the extracted one, because the
-  schematic's estimated wire loads cover only the routes between cells and
-  not the wiring inside the drawn cells.
-- Model: ``make model-column``, the Verilog-A model with its parameters
-  fitted at each corner from block simulations of the extracted cells
-  (``studies/model_column.py``). The model has no hold, clamp or replica
-  preset and no bias currents, so it gives no figure for the power-on,
-  supply-current and reference rows. The study runs no line, loop or
-  rejection rows; the model's line step and rejection are compared with the
-  transistors' under Model below. It is fitted at the corner's own temperature, so
-  the VOUT rows that sweep temperature have a model figure at that
-  temperature only.
+The schematic column (``make schematic-column``, every cell as a schematic)
+and the model column (``make model-column``) of the previous landing were not
+made again for the brown-out monitor and the redrawn core, so they are not
+shown. On the schematic the phase margin reads about 9° above the extracted
+one, because the schematic's estimated wire loads cover only the routes
+between cells and not the wiring inside the drawn cells. The model is
+compared with the transistors under Model below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 10 10 10 6 16
+   :widths: 40 16 12 6 18 8
 
    * - Row
      - Limit
      - Extracted
-     - Schematic
-     - Model
      - Unit
+     - Where
      - Status
    * - lowest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch
      - at least 1.755
-     - 1.7918
-     - 1.7919
-     - 1.7930
+     - 1.7894
      - V
+     - ss_cold temp=85
      - met
    * - highest VOUT at the mid trim code over 0.1 to 10 mA, untrimmed, no mismatch
      - at most 1.845
-     - 1.8024
-     - 1.8025
-     - 1.8033
+     - 1.8051
      - V
+     - ff_hot temp=27
      - met
    * - VOUT at the lowest code, below the mid code
      - at least 4
-     - 4.8897
-     - 4.9094
-     - 4.905
+     - 4.8987
      - %
+     - ss_cold
      - met
    * - VOUT at the highest code, above the mid code
      - at least 4
-     - 4.2846
-     - 4.2848
-     - 4.292
+     - 4.2847
      - %
+     - ss_cold
      - met
    * - smallest step between adjacent codes, signed in code order
      - at least 0.3
-     - 0.59283
-     - 0.61068
-     - 0.6129
+     - 0.6023
      - %
+     - ss_cold
      - met
    * - largest step between adjacent codes
      - at most 0.8
-     - 0.61504
      - 0.61502
-     - 0.6144
      - %
+     - ff_hot
      - met
    * - 1 when every step raises VOUT
      - at least 1
      - 1
-     - 1
-     - 1
      - 
+     - tt
      - met
    * - VOUT settled at 0.1 mA minus its minimum after the step, 100 nF
      - at most 50
-     - 26.662
-     - 26.485
-     - 27.80
+     - 27.886
      - mV
+     - ss_cold esr=0
      - met
    * - VOUT at 10 mA, 500 us after the wake-up step (five tail time constants)
      - at least 1.755, at most 1.845
-     - 1.8003
-     - 1.8003
-     - 1.8032
+     - 1.8004
      - V
+     - tt
      - met
    * - VOUT at 10 mA, 500 us after the wake-up step (five tail time constants)
      - at least 1.755, at most 1.845
-     - 1.7946
-     - 1.7946
-     - 1.7930
+     - 1.793
      - V
+     - ss_cold
      - met
    * - regulator loop, broken where every feedback path passes
      - at least 50
-     - 55.944
-     - 54.967
-     - –
+     - 57.042
      - deg
+     - ff_hot cout=1u esr=0 iload=0.1m
      - met
    * - magnitude of the VOUT change over VIN from 3.0 to 3.6 V at 10 mA
      - at most 5
-     - 0.4
-     - 0.35
-     - –
+     - 0.43333
      - mV/V
+     - ss_cold temp=85
      - met
    * - time from the start of the ramp after which VOUT stays within 1% of the deck's own operating point at the final supply and load
      - at most 100
-     - 69.667
-     - 69.362
-     - –
+     - 78.748
      - us
+     - ss_cold cout=1u iload=10m
      - met
    * - highest VOUT during power-on
      - at most 2
-     - 1.8106
-     - 1.8105
-     - –
+     - 1.8132
      - V
+     - ff_hot cout=1u iload=0.1m
      - met
    * - VIN current at no load, from a settled transient
      - at most 120
-     - 101.99
-     - 101.97
-     - –
+     - 105.72
      - uA
+     - tt
      - met
    * - bandgap op-amp loop with the core as its load
      - at least 45
-     - 
-     - 58.245
-     - –
+     - 62.487
      - deg
-     - met, reference alone
+     - ff_hot
+     - met
    * - time from the start of a 10 us VIN ramp until VREF stays within 1% of its final value
      - at most 50
-     - 
-     - 13.7
-     - –
+     - 13.67
      - us
-     - met, reference alone
+     - ss_cold
+     - met
    * - supply rejection at 10 kHz and 10 mA
      - at least 40
-     - 37.125
-     - 37.009
-     - –
+     - 36.553
      - dB
+     - ss_cold cout=1u
      - missed (stretch)
    * - untrimmed VOUT error from 1.800 V, mean and 3 sigma of the fixed-seed mismatch run
      - at least -3, at most 3
-     - -2.847
-     - -2.5964
-     - –
+     - -2.5042
      - %
+     - tt, 3sigma of 30 samples
      - met (stretch)
    * - magnitude of the model's undershoot error against the transistors at the same corner
      - at most 20
-     - 4.73
-     - 5.5
-     - –
+     - 3.92
      - %
-     - met, model against extracted
+     - ff_hot
+     - met
    * - self-checking mixed-signal bench around the model
      - at most 0
-     - 
-     - –
      - 0
      - 
-     - met, around the model fitted at tt
+     - tt
+     - met
    * - outputs that are unknown after reset in Icarus
      - at most 0
      - 0
-     - –
-     - –
      - 
-     - met, logic
+     - tt
+     - met
    * - detailed-route violations of the stock OpenROAD flow
      - at most 0
      - 0
-     - –
-     - –
      - 
-     - met, logic
+     - tt
+     - met
    * - worst setup slack at the slow Liberty corner with a 5% derate
      - at least 0
      - 797.32
-     - –
-     - –
      - ns
-     - met, logic
+     - tt
+     - met
    * - worst hold slack at the slow Liberty corner with a 5% derate
      - at least 0
-     - 0.1859
-     - –
-     - –
+     - 0.1256
      - ns
-     - met, logic
+     - tt
+     - met
    * - worst setup slack at the fast Liberty corner with a 5% derate
      - at least 0
      - 799.15
-     - –
-     - –
      - ns
-     - met, logic
+     - tt
+     - met
    * - worst hold slack at the fast Liberty corner with a 5% derate
      - at least 0
-     - 0.1678
-     - –
-     - –
+     - 0.1025
      - ns
-     - met, logic
+     - tt
+     - met
    * - highest hold level after VIN steps from 3.6 to 3.0 V in 1 us at 10 mA, well under the threshold of the switches it drives
      - at least -0.1, at most 0.4
-     - 2.0794e-07
-     - 1.7312e-07
-     - –
+     - 1.7869e-07
      - V
+     - ss_cold
      - met
    * - clamp latch output at the end of power-on, 0 V once released
      - at least -0.1, at most 0.4
-     - -0.0001514
-     - -1.0359e-05
-     - –
+     - -4.0619e-05
      - V
+     - tt cout=100n iload=10m
      - met
    * - 1 when the clamp comparator, not the backstop timer, releases the Rz-Cc clamp at power-on
      - at least 1
      - 1
-     - 1
-     - –
      - 
+     - tt cout=100n iload=0.1m
      - met
    * - regulator loop at 0 mA (divider current only), 1 uF, zero ESR
      - at least 50
-     - 21.004
-     - 20.542
-     - –
+     - 21.573
      - deg
+     - ff_hot cout=1u esr=0 iload=0
      - missed (stretch)
+   * - highest VOUT during power-on with a 1 ms ramp of VIN (100 nF, 0.1 mA)
+     - at most 2
+     - 1.808
+     - V
+     - ff_hot cout=100n iload=0.1m ramp=1m
+     - met
+   * - time from the start of a 1 ms ramp of VIN after which VOUT stays within 1% of its operating point, so at most 100 us after the ramp ends (100 nF, 0.1 mA)
+     - at most 1100
+     - 782.77
+     - us
+     - tt cout=100n iload=0.1m ramp=1m
+     - met
+   * - change of VOUT across the window over which the quiescent current is averaged
+     - at least -0.5, at most 0.5
+     - -2.7078e-07
+     - mV
+     - tt
+     - met
    * - bias loop of the reference (vref over R4 into ibias_buf), broken at its output device's gate
      - at least 45
-     - 
-     - 87.412
-     - –
+     - 87.385
      - deg
-     - met, reference alone
+     - ff_hot
+     - met
    * - time from the start of a 10 us VIN ramp until ibias_buf stays within 1% of its final value
      - at most 50
-     - 
-     - 32.612
-     - –
+     - 37.463
      - us
-     - met, reference alone
+     - ss_cold
+     - met
    * - 1 when the clamp comparator releases the clamp, in every sample of the fixed-seed mismatch run
      - at least 1
      - 1
-     - 1
-     - –
      - 
+     - tt cout=1u iload=10m sample 1
      - met
    * - hold at the end of power-on, in every sample of the fixed-seed mismatch run
      - at least -0.1, at most 0.4
-     - -4.7932e-06
-     - -1.1253e-06
-     - –
+     - -1.9112e-06
      - V
+     - tt cout=1u iload=10m sample 17
      - met
    * - power-on settling time, in every sample of the fixed-seed mismatch run
      - at most 100
-     - 53.657
-     - 54.806
-     - –
+     - 58.77
      - us
+     - tt cout=1u iload=10m sample 11
+     - met
+   * - hold over VIN in the middle of a 20 us dip of VIN to 1.0 V (100 nF, 0.1 mA), near 1 once the detector has set the latch
+     - at least 0.8
+     - 1
+     - 
+     - ff_hot
+     - met
+   * - highest VOUT after VIN dips to 1.0 V for 20 us with 1 us edges and comes back (100 nF, 0.1 mA)
+     - at most 2
+     - 1.8492
+     - V
+     - ss_cold
+     - met
+   * - VOUT 300 us after that dip against its value before the dip
+     - at least -1, at most 1
+     - -0.27697
+     - %
+     - ss_cold
+     - met
+   * - VIN at which the detector sets hold on a slow fall, between the line step's 3.0 V and the reference's working point
+     - at least 1.8, at most 2.7
+     - 1.9854
+     - V
+     - ff_hot
+     - met
+   * - VIN at which the detector lets go of hold on a slow rise, under the lowest supply with margin
+     - at most 2.9
+     - 2.582
+     - V
+     - ss_cold
+     - met
+   * - rising minus falling threshold of the VIN detector
+     - at least 0.1
+     - 0.33514
+     - V
+     - ff_hot
+     - met
+   * - falling threshold of the VIN detector in every sample of the fixed-seed mismatch run
+     - at least 1.8, at most 2.7
+     - 2.0897
+     - V
+     - tt sample 9
+     - met
+   * - rising threshold of the VIN detector in every sample of the fixed-seed mismatch run
+     - at most 2.9
+     - 2.4672
+     - V
+     - tt sample 5
      - met
    * - undershoot of the Verilog-A model on the wake-up step (100 nF, ESR 0.3 ohm), with parameters fitted at the corner
      - at most 50
-     - 
-     - 25.09
-     - 26.98
+     - 26.91
      - mV
-     - met, model fitted on extracted cells
+     - ss_cold
+     - met
    * - model's largest VOUT excursion, sign included, against the transistors' when VIN steps from 3.6 to 3.0 V in 1 us at 10 mA (100 nF, ESR 0.1 ohm)
      - at most 20
-     - 
-     - 
-     - 7.28
+     - 7.58
      - %
-     - met, model against extracted (``model`` bench, runs under Model)
+     - ff_hot
+     - met
    * - known outputs after reset in Icarus that are not trim 0000 with done low
      - at most 0
      - 0
-     - –
-     - –
      - 
-     - met, logic
+     - tt
+     - met
+   * - outputs of the routed netlist that are unknown after reset in Icarus, on the kit's cell models
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+   * - known outputs of the routed netlist after reset that are not trim 0000 with done low
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
 
 Quiescent current, margins and drive
 ------------------------------------
 
-The regulator draws 102 µA from VIN at no load at tt (extracted, the ``iq``
-bench of the CI run), of which 10 µA flow in the divider and about 55 µA in
-the follower.
+The regulator draws 105.7 µA from VIN at no load at tt (the ``iq`` bench of
+the CI run), of which 10 µA flow in the divider, about 55 µA in the follower
+and about 5 µA in the VIN detector. The bench takes a checked operating point
+and averages over 100 to 200 µs of a transient from it, and VOUT moves by
+less than 1 µV over that window (the ``iq_settled`` row).
 
-The loop keeps at least 55.9° of phase margin over 0.1 to 10 mA, both
-capacitors and both ESR values at the three corners (extracted, ``loop``
-bench). At no load, with only the divider's 10 µA in the pass array, the
+The loop keeps at least 57.0° of phase margin over 0.1 to 10 mA, both
+capacitors and both ESR values at the three corners (``loop`` bench of the
+CI run). At the crossing of fast devices with high passives (3.6 V, 85 °C,
+10 mA, 100 nF, zero ESR) it has 47.4° (``signoff sim studies/crossings.toml
+loop``), which is listed as open. At no load, with only the divider's 10 µA in the pass array, the
 margin falls to 21 to 23° on 1 µF (the ``phase_margin_no_load`` stretch row),
 because the crossover moves down toward the zero of the OTA. VOUT stays
 stable there, but a load step from that state undershoots more, so light
 load below 0.1 mA is left to the sleep mode.
 
 The regulator has no current limit. With its gate pulled 1.5 V below VIN the
-pass array delivers 68.5 mA at ss_cold, 112.9 mA at tt and 158.8 mA at
-ff_hot (extracted, ``signoff run signoff/pass_array.toml``). The follower
+pass array delivers 68.7 mA at ss_cold and 158.6 mA at ff_hot (``signoff
+run signoff/pass_array.toml`` in the CI run). The follower
 can pull the gate lower still, so a short on VOUT draws more than these
 figures.
+
+Power-on and brown-out
+---------------------
+
+hold is the output of the brownout cell's latch. A detector sets the latch
+whenever VIN falls below its falling threshold. The latch clears once VIN
+has been above the rising threshold for about 10 µs, the reference's core
+current has settled and a replica of the OTA's input device on vref has
+headroom. While hold is asserted, pg is held at VIN, the soft-start node is
+preset some 30 mV under fb and the Rz-Cc node is clamped to its replica
+level. The clamp comparator and the backstop timer start when hold falls.
+On a 10 µs ramp hold falls about 18 µs after the start of the ramp at tt.
+
+=========================================  ===========  =====================
+Figure (CI run)                            Worst        Corner
+=========================================  ===========  =====================
+detector falling threshold                 1.985 to     ff_hot, ss_cold
+                                           2.232 V
+detector rising threshold                  2.321 to     ff_hot, ss_cold
+                                           2.582 V
+detector hysteresis                        at least     ff_hot
+                                           0.335 V
+thresholds over 20 mismatch samples (tt)   2.090 to     falling, rising
+                                           2.467 V
+power-on settling, 10 µs ramp, within 1%   78.7 µs      ss_cold, 1 µF, 10 mA
+power-on peak, 10 µs ramp                  1.813 V      ff_hot, 1 µF, 0.1 mA
+power-on on a 1 ms ramp, settled           782.8 µs     tt, from the ramp's
+                                                        start
+power-on peak, 1 ms ramp                   1.808 V      ff_hot
+VIN dip to 1.0 V for 20 µs, peak VOUT      1.849 V      ss_cold, 100 nF,
+                                                        0.1 mA
+VOUT 300 µs after that dip                 -0.28%       ss_cold
+=========================================  ===========  =====================
+
+The brown-out figures cover the deciding case only, a dip to 1.0 V with 1 µs
+edges, 100 nF and 0.1 mA at each corner. Other depths, durations,
+capacitors and loads have not been run.
+
+When VIN falls below VOUT, the output capacitor discharges into VIN through
+the drain junctions of the pass array, whose n-well is on VIN. With VIN
+falling from the corner supply to 0 V in 10 µs, 1 µF charged and 0.1 mA of
+load, the peak current returned into VIN is 43.7 mA at ss_cold, 77.5 mA at
+tt and 119 mA at ff_hot (``signoff sim signoff/bitreg.toml reverse`` on the
+landing's code, drawn cells extracted). VOUT is down to 0.08 to 0.67 V
+140 µs later. A p+ ring on VSS around the array collects what the junctions
+inject into the substrate.
 
 Area
 ----
@@ -417,20 +506,22 @@ Area
 ============================  =============  ====================================
 Block                         Area (µm²)     Source
 ============================  =============  ====================================
-error_amp, with Cc (247 pF)   96,690         drawn, ``error_amp.area_um2``
+error_amp, with Cc (251 pF)   73,283         drawn, ``error_amp.area_um2``
 gate_buffer                   1,137          drawn, ``gate_buffer.area_um2``
-pass_array                    6,737          drawn, ``pass_array.area_um2``
+pass_array, with its rings    8,053          drawn, ``pass_array.area_um2``
+brownout                      5,000          estimated, its resistors and stack
 reference                     14,000         estimated from the device areas
 trim_divider                  4,000          estimated
 power_on                      6,000          estimated, most of it its two stacks
-trim search (99 cells)        3,300          footprint of the placed block, sky130hd flow
-total                         about 130,000
+trim search (103 cells)       3,700          footprint of the placed block, sky130hd flow
+total                         about 115,000
 ============================  =============  ====================================
 
 The drawn cells' areas are the ``CELL.area_um2`` figures of the CI run. The
 other analog cells are not drawn, and their areas are estimates from their
-devices, so the total is an estimate. It exceeds the 0.1 mm² of the plan,
-and the overrun is listed as open in ``signoff/pending``.
+devices, so the total is an estimate: about 0.115 mm² with the trim search
+and 0.111 mm² without it, against the plan's 0.1 mm². The overrun is listed
+as open in ``signoff/pending``.
 
 Trim
 ----
@@ -529,16 +620,18 @@ Check (CI run)                          Result      Limit
 trim_logic, cases off the nearest code  0 of 22     0
 trim_reset, unknown outputs             0           0
 trim_reset, wrong reset outputs         0           0 (a row of the project's)
+routed netlist, unknown outputs         0           0 (a row of the project's)
+routed netlist, wrong reset outputs     0           0 (a row of the project's)
 trim_flow, route violations             0           0
 setup slack, ss_n40C_1v60, 5% derate    797.32      at least 0 ns
-hold slack, ss_n40C_1v60, 5% derate     0.186       at least 0 ns
+hold slack, ss_n40C_1v60, 5% derate     0.126       at least 0 ns
 setup slack, ff_n40C_1v95, 5% derate    799.15      at least 0 ns
-hold slack, ff_n40C_1v95, 5% derate     0.168       at least 0 ns
+hold slack, ff_n40C_1v95, 5% derate     0.103       at least 0 ns
 ======================================  ==========  ============================
 
-The logic synthesises to 99 sky130_fd_sc_hd cells (1,056 µm² of
-cells), placed at 39% utilisation in a block of about 3,300 µm², which is
-its footprint. It is constrained with its 1 MHz clock, so the setup slack is most of
+The logic synthesises to 103 sky130_fd_sc_hd cells (1,160 µm² of cells,
+``trim_flow`` of the CI run) and is placed at 37% utilisation (1,364 µm² of
+design area), so its footprint is a block of about 3,700 µm². It is constrained with its 1 MHz clock, so the setup slack is most of
 the 1,000 ns period.
 
 Model
@@ -706,12 +799,15 @@ Layout
 error_amp, gate_buffer and pass_array are drawn by ``layout/core.tcl`` in
 Magic and pass KLayout's and Magic's DRC and netgen's LVS (CI run). The OTA's
 input pair is common-centroid with dummies, its NMOS mirrors are
-interdigitated, and Cc is a stacked MIM array split on both sides of the
-amplifier. The pass fingers share a gate bus fed from both ends.
+interdigitated under the input pair's columns with trunks in the middle,
+every tap ring is dropped to its rail in metal, and Cc is one stacked MIM
+tile of 69 units of 30 µm (3.78 fF/µm² on the plates). The pass fingers
+share a gate bus fed from both ends, inside an n-well ring contacted on all
+sides and a p+ ring on its own vss port.
 
 .. image:: images/error_amp.png
 
-error_amp (96,690 µm²).
+error_amp (73,283 µm²).
 
 .. image:: images/gate_buffer.png
 
@@ -719,4 +815,4 @@ gate_buffer (1,137 µm²).
 
 .. image:: images/pass_array.png
 
-pass_array (6,737 µm²).
+pass_array (8,053 µm²).

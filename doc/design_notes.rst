@@ -903,3 +903,19 @@ refitted with the slower filter, missed its line-step excursion by 30 to 56%,
 because its other supply paths carry the smaller step less well. It was
 taken out; the stretch row reads 36.6 dB at ss_cold (``psrr``, schematic of
 the leaves, drawn cells extracted).
+
+CI cost
+-------
+
+The clean-clone run of ``.ci/run`` with the merged pass fingers, the gear
+decks and the brown-out benches took 9 min 7 s of wall time and 40.8 min of
+CPU on 8 cores, against 23 min 56 s and 131 min before. Its first attempt
+failed in two places, both mended: with the distribution's tools first on
+PATH the logic bench compiled with an older iverilog whose output the vvp
+runtime of ngspice's d_cosim refused (the bench now uses the iverilog
+installed beside ngspice), and the settling row of the 1 ms ramp read a
+negative time after the ramp, because VOUT settles before VIN reaches its
+final value (the row now counts from the start of the ramp). Two of the 30
+mismatch samples printed an overflow of res_xhigh_po's power function in the
+operating point at time zero, which made signoff drop their figures; the
+mismatch deck starts from zero with ``uic``, as VIN does.
