@@ -1,23 +1,17 @@
 import os
-import subprocess
-import sys
 
 import pytest
 
 import startup_post
 import waveform
-from conftest import CASES, ROOT
+from conftest import ROOT, printed, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "startup_post.py")
 
 
 def run(case):
-    environment = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, case))
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+    return run_post(SCRIPT, case)
 
-
-def printed(output):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
 
 
 def test_known_power_on():
