@@ -874,6 +874,10 @@ following on the way.
   reference fall into its false state (vref 5 V, above VIN) at the release
   at ff_hot in the trim and step benches; it was taken out. The brown-out
   peak is 1.849 V at ss_cold without it.
+- The crossings run found the clamp released 34 ns after hold falls at
+  ss_hot_high with 1 µF and 0.1 mA, with hold, the clamp latch and the trip
+  node ringing from step to step after the now fast edge of hold; power-on
+  there settles at 120.2 µs. It is not mended yet (``doc/crossings.rst``).
 - The clamp latch of power_on came up set in some operating points once hold
   could be asserted on the way; its pull-ups M33 and M36 are four times the
   others, so with hold low it comes up released.
