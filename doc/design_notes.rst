@@ -923,3 +923,12 @@ final value (the row now counts from the start of the ramp). Two of the 30
 mismatch samples printed an overflow of res_xhigh_po's power function in the
 operating point at time zero, which made signoff drop their figures; the
 mismatch deck starts from zero with ``uic``, as VIN does.
+
+Before that run, short runs of the merged tree found two more failures, also
+mended. The load staircase missed its own settling check at ss_cold and
+85 °C (VOUT still rising 0.57 mV over 40 µs on the 0.1 mA plateau, with the
+brown-out monitor bypassed too, so the cause is the slow recovery from no
+load with the new resistor factor); the 0.1 mA plateau is 600 µs long now.
+The model fit's reference line run at ff_hot ended with an overflow of
+res_xhigh_po's power function at the first gmin tried, which stopped the
+fit instead of trying the next gmin; the fit now goes on to the next gmin.
