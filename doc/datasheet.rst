@@ -7,11 +7,12 @@ bandgap sets a 1.224 V reference. A symmetrical OTA compares it with a tap of
 a 16-tap feedback divider and drives, through an Rz-Cc network returned to
 VIN, a PMOS source follower, which drives the gate of a 7,000 µm PMOS pass
 array. The pass array only sources current. A VIN monitor (the brownout
-cell) holds the loop through power-on and through any dip of VIN: a detector
-of VIN sets a latch, which clears only once VIN has been above its threshold
-for about 10 µs, the reference's core current has settled and a replica of
-the OTA's input has headroom. While held, a power-on block presets the
-reference input of the OTA to the feedback level and the Rz-Cc node to a
+cell) holds the loop through power-on: a detector of VIN sets a latch, which
+clears only once VIN has been above its threshold for about 10 µs, the
+reference's core current has settled and a replica of the OTA's input has
+headroom. A short dip of VIN below the detector's threshold can release the
+loop before the Rz-Cc node is restored. While held, a power-on block presets
+the reference input of the OTA to the feedback level and the Rz-Cc node to a
 replica of its operating point, and once released it soft-starts the
 reference input. Four static
 pins select the divider tap, and a small state machine in the core domain can
@@ -487,9 +488,13 @@ VIN dip to 1.0 V for 20 µs, peak VOUT      1.849 V      ss_cold, 100 nF,
 VOUT 300 µs after that dip                 -0.28%       ss_cold
 =========================================  ===========  =====================
 
-The brown-out figures cover the deciding case only, a dip to 1.0 V with 1 µs
-edges, 100 nF and 0.1 mA at each corner. Other depths, durations,
-capacitors and loads have not been run.
+The brown-out figures are of one case, not the deciding one: a dip to 1.0 V
+with 1 µs edges from each corner's own supply, 100 nF and 0.1 mA at each
+corner. A dip of VIN to 2.0 V for 2 µs from a 3.3 V supply at ss_cold, with
+100 nF and 0.1 mA, takes VOUT above 2.0 V and leaves it more than 1% below
+its level before the dip 300 µs after VIN is back. That dip is not among the
+project's benches, and other depths, durations, capacitors and loads have not
+been run.
 
 When VIN falls below VOUT, the output capacitor discharges into VIN through
 the drain junctions of the pass array, whose n-well is on VIN. With VIN

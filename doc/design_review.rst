@@ -472,6 +472,12 @@ is the clean-clone run of ``.ci/run`` whose bench times are in the README.
      - serious
      - Brown-out rows at every depth, duration, capacitor and load would
        cost 135 to 230 CPU-minutes.
-     - One transient per corner on the deciding case in CI, thresholds from
+     - One transient per corner in CI, a dip to 1.0 V, thresholds from
        slow ramps of the detector alone.
      - bench times in the README; the sweep outside CI is not built yet
+   * - B6
+     - serious
+     - A 2 us dip of VIN to 2.0 V from 3.3 V at ss_cold releases the loop
+       before the Rz-Cc node is restored; VOUT passes 2.0 V.
+     - Claim of holding through any dip withdrawn; circuit unchanged.
+     - open item ``brownout_sweep``

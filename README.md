@@ -9,9 +9,10 @@ output is trimmed over ±4% by four static pins, and a small state machine
 in the core domain searches for the trim code from an external comparison.
 The figure the design is built around is the undershoot when the core wakes
 and its load steps from 0.1 to 10 mA in 100 ns. A VIN monitor holds the
-loop through power-on and through any dip of VIN, and lets it go only once
-VIN has been good for about 10 µs, the reference has settled and the error
-amplifier has headroom. The error amplifier, the gate buffer and the pass
+loop through power-on, and lets it go only once VIN has been good for about
+10 µs, the reference has settled and the error amplifier has headroom. A
+short dip of VIN below the detector's threshold can release the loop before
+the Rz-Cc node is restored. The error amplifier, the gate buffer and the pass
 array are drawn in Magic and simulated inside the regulator from the
 project's own extracted netlists. A Verilog-A model, fitted at each corner
 from block simulations, follows the transistors' undershoot within 3.9% and
